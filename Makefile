@@ -1,0 +1,29 @@
+SHELL := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all build unit test track quiescent overlap signoff clean
+
+all: build
+
+include rtl/alloc.mk
+
+build: alloc-build
+
+unit:
+	python3 -m unittest discover -s tests -p 'test_*.py'
+
+track quiescent overlap:
+	signoff sim signoff/haytrack.toml $@ --corner $(CORNER)
+
+signoff: build
+	@echo "signoff/pending:"; cat signoff/pending
+	@for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

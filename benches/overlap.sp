@@ -1,0 +1,20 @@
+haytrack phase overlap at a 3.2 V output
+.include cells/haytrack.spice
+.include benches/board.spice
+.include benches/fullchip.spice
+
+* envelope held at 1.6 V through 50 ohm
+venv venv_src 0 1.6
+renv venv_src venv 50
+
+xload vout 0 pa_load
+
+.control
+set num_threads=1
+tran 0.2n 6u 0 0.5n
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata overlap.dat v(vout) v(venv) v(sw1) v(sw2) v(vddh_src) v(vddl_src) i(vddh) i(vddl) i(vla) i(vl1) i(vl2) v(xdut.c1) v(xdut.c2)
+.endc
+.end

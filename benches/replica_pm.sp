@@ -1,0 +1,90 @@
+replica_pm: drain loops of the pmos and nmos replicas
+.include benches/board.spice
+
+Vdd VDDH 0 {vdd}
+Ibla VDDH ibla 12u
+Ibrs VDDH ibrs 12u
+
+Venv env 0 {vout/2}
+Rs env inp 50
+xla inp fb out repp repn rff1 rff2 VDDH 0 ibla la
+xdiv out fb 0 fbdiv
+xrs repp repps repn repns out visns VDDH 0 ibrs rsense
+Cvis visns 0 0.3p  ; window comparator input
+Csw1 rff1 0 2p  ; switch node seen from the feed-forward pin
+Csw2 rff2 0 2p
+Rsw1 rff1 0 1meg
+Rsw2 rff2 0 1meg
+Isrc out 0 {isrc}
+
+* probes, sense side on the right
+Vprbp repps repp dc 0 ac {vacp}
+Iprbp 0 repp dc 0 ac {iacp}
+Vprbn repns repn dc 0 ac {vacn}
+Iprbn 0 repn dc 0 ac {iacn}
+
+.param vacp=1 iacp=0 vacn=0 iacn=0
+.save v(repp) v(repps) v(repn) v(repns) i(vprbp) i(vprbn)
+
+.control
+ac dec 40 10k 5g
+alterparam vacp=0
+alterparam iacp=1
+reset
+ac dec 40 10k 5g
+alterparam iacp=0
+alterparam vacn=1
+reset
+ac dec 40 10k 5g
+alterparam vacn=0
+alterparam iacn=1
+reset
+ac dec 40 10k 5g
+
+* Middlebrook's double injection for each loop
+setplot ac4
+let tvp = -ac1.v(repp)/ac1.v(repps)
+let tip = (1 + ac2.i(vprbp))/(-ac2.i(vprbp))
+let tp = (tvp*tip - 1)/(tvp + tip + 2)
+let tvn = -ac3.v(repn)/ac3.v(repns)
+let tin = (1 + ac4.i(vprbn))/(-ac4.i(vprbn))
+let tn = (tvn*tin - 1)/(tvn + tin + 2)
+let tdbp = db(tp)
+let tphp = 180/pi*cph(tp)
+let tdbn = db(tn)
+let tphn = 180/pi*cph(tn)
+
+* first downward unity crossing, interpolated on log frequency
+let f = frequency
+let n = length(f)
+let pmp = 0
+let ugfp = 0
+let pmn = 0
+let ugfn = 0
+let k = 1
+while k < n
+  let k0 = k - 1
+  if (ugfp = 0) & (tdbp[k0] ge 0) & (tdbp[k] lt 0)
+    let x = tdbp[k0]/(tdbp[k0] - tdbp[k])
+    let ugfp = exp(ln(real(f[k0])) + x*(ln(real(f[k])) - ln(real(f[k0]))))/1e6
+    let pmp = 180 + tphp[k0] + x*(tphp[k] - tphp[k0])
+  end
+  if (ugfn = 0) & (tdbn[k0] ge 0) & (tdbn[k] lt 0)
+    let x = tdbn[k0]/(tdbn[k0] - tdbn[k])
+    let ugfn = exp(ln(real(f[k0])) + x*(ln(real(f[k])) - ln(real(f[k0]))))/1e6
+    let pmn = 180 + tphn[k0] + x*(tphn[k] - tphn[k0])
+  end
+  let k = k + 1
+end
+let pm = pmp
+if pmn < pmp
+  let pm = pmn
+end
+
+echo "pm_deg = $&pm"
+echo "pm_p_deg = $&pmp"
+echo "pm_n_deg = $&pmn"
+echo "ugf_p_mhz = $&ugfp"
+echo "ugf_n_mhz = $&ugfn"
+.endc
+.end

@@ -1,0 +1,46 @@
+.subckt mdcr SW VOUT ISNS VDDH VSS IB
+
+* inductor replica and reference
+* Both halves are divided by two toward mid, so the pair sees V(VOUT)/2 + 0.35 V plus half the DCR drop
+* and stays in its common-mode range at VOUT = 3.6 V. The level of mid cancels in the difference.
+xrx SW cx VSS sky130_fd_pr__res_high_po_0p35 l=1002.3 $ 1 Mohm, Rx Cx = L/DCR = 10 us
+xra cx mid VSS sky130_fd_pr__res_high_po_0p35 l=1002.3 $ equal to xrx for a ratio of one half
+xcx1 cx VOUT sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55 $ 10 pF
+xcx2 cx mid sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55 $ equal to xcx1, compensates the divider
+xrtop VOUT ref VSS sky130_fd_pr__res_high_po_0p35 l=1002.3 $ copy of the replica network on VOUT
+xrbot ref mid VSS sky130_fd_pr__res_high_po_0p35 l=1002.3
+xctop ref VOUT sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
+xcbot ref mid sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
+xrmid1 VDDH casc VSS sky130_fd_pr__res_high_po_0p35 l=160.2 $ casc at 0.6 VDDH, mid at 0.14 VDDH, 12 uA
+xrmid3 casc mid VSS sky130_fd_pr__res_high_po_0p35 l=184.6
+xrmid2 mid VSS VSS sky130_fd_pr__res_high_po_0p35 l=55.2
+
+* bias
+xnib IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA input diode
+xnpb pbias IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xppb pbias pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12 uA unit
+xcpb VDDH pbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+
+* degenerated input pair
+xps1 s1 pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 48 uA, covers the 0.6 A end
+xps2 s2 pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xp1 d1 cx s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ wide for gm against xrdeg, own well
+xp2 d2 ref s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
+xrdeg s1 s2 VSS sky130_fd_pr__res_high_po_0p35 l=5.72 $ 6.7 kohm, gain = 2 xrload / xrdeg
+
+* current outputs
+xn1 d1 d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ long, the output swings 4 V
+xn2 d2 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn1o ISNS d1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xn2o m2 d2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpm2 m2 m2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ vov 0.35 V at 48 uA
+xpm2o top m2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* output level
+xpoff top pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 36 uA sets 1.8 V at zero current
+* The output sources share one cascode. Without it their drain conductance at -30 C cost a tenth of the gain.
+xpcas ISNS casc top VDDH sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ short, small drain load on ISNS
+xccasc VDDH casc sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+xrload ISNS VSS VSS sky130_fd_pr__res_high_po_0p35 l=51.19 $ 52 kohm, 30 MHz into the pcmp input and its wire
+
+.ends mdcr

@@ -1,0 +1,150 @@
+"""Fits of the block runs to the equations of the chip-level model."""
+import numpy as np
+
+
+class FitError(Exception):
+    pass
+
+
+def levenberg(residual, start, iterations=300):
+    """Least squares by Levenberg-Marquardt with a forward-difference Jacobian."""
+    x = np.asarray(start, dtype=float)
+    r = residual(x)
+    cost, damping = r @ r, 1e-3
+    for _ in range(iterations):
+        jacobian = np.empty((r.size, x.size))
+        for k in range(x.size):
+            step = np.zeros_like(x)
+            step[k] = 1e-6 * max(1.0, abs(x[k]))
+            jacobian[:, k] = (residual(x + step) - r) / step[k]
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ r
+        while True:
+            trial = x + np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -gradient)
+            r_trial = residual(trial)
+            if r_trial @ r_trial < cost:
+                break
+            damping *= 4
+            if damping > 1e12:
+                return x, np.sqrt(cost / r.size)
+        improvement = (cost - r_trial @ r_trial) / cost
+        x, r, cost, damping = trial, r_trial, r_trial @ r_trial, damping / 3
+        if improvement < 1e-10:
+            break
+    return x, np.sqrt(cost / r.size)
+
+
+def _relative(model, measured):
+    error = (model - measured) / np.abs(measured)
+    return np.concatenate([error.real, error.imag])
+
+
+def admittance(s, r1, l1, r2, l2, r3):
+    """Closed-loop output admittance: the loop branch L_eq, a damped branch, and a conductance."""
+    return 1 / (r1 + s * l1) + 1 / (r2 + s * l2) + 1 / r3
+
+
+def source(s, tz, tp, delay):
+    """Closed-loop source per volt of envelope, unity at dc."""
+    return (1 + s * tz) / (1 + s * tp) * np.exp(-s * delay)
+
+
+def fit_admittance(frequency, y, band=(2e5, 50e6)):
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    s, y = 2j * np.pi * frequency[inside], y[inside]
+    if inside.sum() < 8:
+        raise FitError("too few points of the output admittance in the fitted band")
+
+    # start from the best single corner of the damped branch, with the loop branch lossless
+    best = None
+    for tau in np.logspace(-9.5, -6, 200):
+        basis = np.stack([1 / s, 1 / (1 + s * tau), np.ones_like(s)], axis=1) / np.abs(y)[:, None]
+        matrix = np.concatenate([basis.real, basis.imag])
+        target = np.concatenate([(y / np.abs(y)).real, (y / np.abs(y)).imag])
+        coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        error = np.sum((matrix @ coefficients - target) ** 2)
+        if np.all(coefficients > 0) and (best is None or error < best[0]):
+            best = (error, tau, coefficients)
+    if best is None:
+        raise FitError("the output admittance has no passive fit")
+    _, tau, (a, b, c) = best
+    l1, r2, r3 = 1 / a, 1 / b, 1 / c
+    start = np.log([l1 * 2 * np.pi * 1e5 * 0.01, l1, r2, tau * r2, r3])
+
+    logs, error = levenberg(lambda x: _relative(admittance(s, *np.exp(x)), y), start)
+    return dict(zip(["la_r1", "la_l1", "la_r2", "la_l2", "la_r3"], np.exp(logs))), error
+
+
+def fit_source(frequency, vth, band=(1e5, 30e6)):
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    s, vth = 2j * np.pi * frequency[inside], vth[inside]
+    if inside.sum() < 8:
+        raise FitError("too few points of the closed-loop source in the fitted band")
+    gain = abs(vth[0])
+    delay = max(-np.angle(vth[0]) / abs(s[0]), 1e-9)
+    ratio = min(abs(vth[-1]) / gain, 0.95)
+    tp = max(delay / (1 - ratio), 2e-9)
+    start = np.log([gain, ratio * tp, tp, 0.2 * delay])
+    logs, error = levenberg(lambda x: _relative(np.exp(x[0]) * source(s, *np.exp(x[1:])), vth), start)
+    return dict(zip(["la_tz", "la_tp", "la_delay"], np.exp(logs[1:]))), np.exp(logs[0]), error
+
+
+def fit_feedforward(frequency, current, band=(1e5, 30e6)):
+    """Norton current per volt of switch node: G / (1 + s tau), linear in G and tau."""
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    s, current = 2j * np.pi * frequency[inside], current[inside]
+    basis = np.stack([np.ones_like(s), -s * current], axis=1) / np.abs(current)[:, None]
+    matrix = np.concatenate([basis.real, basis.imag])
+    target = np.concatenate([(current / np.abs(current)).real, (current / np.abs(current)).imag])
+    (g, tau), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    if tau <= 0:
+        raise FitError("the feed-forward transfer has no single-pole fit")
+    error = np.sqrt(np.mean(np.abs(_relative(g / (1 + s * tau), current)) ** 2))
+    return {"la_ff_g": float(np.real(g)), "la_ff_tau": float(np.real(tau))}, error
+
+
+def amplifier(ac, dc, worst=0.15):
+    """Amplifier parameters from its three ac runs (envelope, output current, switch node) and its dc sweep."""
+    try:
+        frequency = ac["frequency"]
+        v1, i1 = ac["vr1"] + 1j * ac["vi1"], ac["ir1"] + 1j * ac["ii1"]
+        v2, i2 = ac["vr2"] + 1j * ac["vi2"], ac["ir2"] + 1j * ac["ii2"]
+        v3, i3 = ac["vr3"] + 1j * ac["vi3"], ac["ir3"] + 1j * ac["ii3"]
+        venv, vout = dc["v-sweep"], dc["vo"]
+    except KeyError as missing:
+        raise FitError(f"the amplifier runs lack the vector {missing}")
+
+    # the injected ac current leaves the output, so the amplifier sources it
+    impedance = -v2 / i2
+    thevenin = v1 + i1 * impedance
+    norton = i3 + v3 / impedance
+
+    p, errors = {}, {}
+    fitted, errors["admittance"] = fit_admittance(frequency, 1 / impedance)
+    p.update(fitted)
+    fitted, _, errors["source"] = fit_source(frequency, thevenin)
+    p.update(fitted)
+    fitted, errors["feedforward"] = fit_feedforward(frequency, norton)
+    p.update(fitted)
+    bad = {name: error for name, error in errors.items() if not error <= worst}
+    if bad:
+        raise FitError("poor fit of the amplifier: " + ", ".join(f"{name} {100 * e:.0f}% rms" for name, e in bad.items()))
+
+    gain, offset = np.polyfit(venv, vout, 1)
+    p.update(la_gain=gain, la_offset=offset, la_fit_error=max(errors.values()))
+    return p
+
+
+def sensor(dc, span=(-15e-3, 30e-3)):
+    """VISNS = V0 + gain I_LA over the linear span, and the levels where it clips."""
+    try:
+        current, visns = dc["ila"], dc["vis"]
+    except KeyError as missing:
+        raise FitError(f"the sensor run lacks the vector {missing}")
+    inside = (current >= span[0]) & (current <= span[1])
+    if inside.sum() < 10:
+        raise FitError("the sensor sweep does not cover its linear span")
+    gain, v0 = np.polyfit(current[inside], visns[inside], 1)
+    if gain <= 0:
+        raise FitError("VISNS does not rise with the amplifier current")
+    return {"rs_v0": v0, "rs_gain": gain, "rs_vmax": float(np.max(visns)), "rs_vmin": float(np.min(visns))}
