@@ -13,12 +13,13 @@ build: alloc-build
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
-track quiescent overlap:
+track quiescent overlap: build
 	signoff sim signoff/haytrack.toml $@ --corner $(CORNER)
 
 signoff: build
+	mkdir -p build
 	@echo "signoff/pending:"; cat signoff/pending
-	@for config in $(CONFIGS); do \
+	@set -o pipefail; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
 	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
 	done

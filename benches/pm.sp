@@ -13,32 +13,43 @@ Venv env 0 {vout/2}
 Rsa env inpa 50
 Rsb env inpb 50
 
-* loaded copy; the phases carry (1 - lashare) of the load current through 10 uH
-xlaa inpa inna outa reppa repna rff1a rff2a VDDH 0 iba la
+* Each switch node is a quiet source behind its 10 uH phase inductor. With lashare 0 the two
+* phases carry the load current; with lashare 1 both stages are off, so the switch nodes float
+* on the inductors (2 pF each) and follow VOUT, as they do with EN low.
+
+
+* loaded copy
+xlaa inpa inna outa reppa repna sw1a sw2a VDDH 0 iba la
 xdiva outa fba 0 fbdiv
 xrsa reppa reppa repna repna outa visnsa VDDH 0 ibra rsense
 Cvisa visnsa 0 0.3p  ; window comparator input
 xloada outa 0 pa_load
-Iph 0 nla dc {(1 - lashare)*vout/50}
-xlph nla outa phase_inductor
-Csw1a rff1a 0 2p  ; switch node seen from the feed-forward pin
-Csw2a rff2a 0 2p
-Rsw1a rff1a 0 1meg
-Rsw2a rff2a 0 1meg
+Vph1a ph1a 0 {vout*1.01}
+Rph1a ph1a sw1a {1m + lashare*1e12}
+xl1a sw1a outa phase_inductor
+Csw1a sw1a 0 2p
+Vph2a ph2a 0 {vout*1.01}
+Rph2a ph2a sw2a {1m + lashare*1e12}
+xl2a sw2a outa phase_inductor
+Csw2a sw2a 0 2p
 Vprba inna fba dc 0 ac {vac}
 Iprba 0 fba dc 0 ac {iac}
 Iz 0 outa dc 0 ac {zac}
 
-* copy at 200 pF alone
-xlab inpb innb outb reppb repnb rff1b rff2b VDDH 0 ibb la
+* copy at 200 pF alone, phases as in the loaded copy with no load current
+xlab inpb innb outb reppb repnb sw1b sw2b VDDH 0 ibb la
 xdivb outb fbb 0 fbdiv
 xrsb reppb reppb repnb repnb outb visnsb VDDH 0 ibrb rsense
 Cvisb visnsb 0 0.3p  ; window comparator input
 Cdecb outb 0 200p
-Csw1b rff1b 0 2p
-Csw2b rff2b 0 2p
-Rsw1b rff1b 0 1meg
-Rsw2b rff2b 0 1meg
+Vph1b ph1b 0 {vout}
+Rph1b ph1b sw1b {1m + lashare*1e12}
+xl1b sw1b outb phase_inductor
+Csw1b sw1b 0 2p
+Vph2b ph2b 0 {vout}
+Rph2b ph2b sw2b {1m + lashare*1e12}
+xl2b sw2b outb phase_inductor
+Csw2b sw2b 0 2p
 Vprbb innb fbb dc 0 ac {vac}
 Iprbb 0 fbb dc 0 ac {iac}
 
@@ -69,6 +80,10 @@ let tdba = db(ta)
 let tpha = 180/pi*cph(ta)
 let tdbb = db(tb)
 let tphb = 180/pi*cph(tb)
+
+* put the low-frequency phase of each loop in (-180, 180]
+let tpha = tpha - 360*floor((tpha[0] + 180)/360)
+let tphb = tphb - 360*floor((tphb[0] + 180)/360)
 
 * first downward unity crossing, interpolated on log frequency
 let f = frequency

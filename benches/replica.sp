@@ -12,17 +12,18 @@ Vmeas outla out 0
 xdiv out fb 0 fbdiv
 xrs repp repp repn repn out visns VDDH 0 ibrs rsense
 Cvis visns 0 0.3p  ; window comparator input
-Csw1 rff1 0 2p  ; switch node seen from the feed-forward pin
+* stages off, as when the amplifier carries the load: the switch nodes float on the inductors
+xl1 rff1 out phase_inductor
+Csw1 rff1 0 2p
+xl2 rff2 out phase_inductor
 Csw2 rff2 0 2p
-Rsw1 rff1 0 1meg
-Rsw2 rff2 0 1meg
 Isrc out 0 {isrc}
 
 .control
 op
-* the grounded segment of R_S carries the whole sense current, clip included
+* The grounded segment of R_S carries the whole sense current, clip included. The offset is
+* taken as designed (25 x IB), so its mismatch counts as error.
 let irs = @r.xrs.xrsb.rbody[i]
-
 let ila = i(vmeas)
 let inet = irs - 25*12e-6
 let err = 100*(100*inet/ila - 1)

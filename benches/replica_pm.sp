@@ -11,10 +11,11 @@ xla inp fb out repp repn rff1 rff2 VDDH 0 ibla la
 xdiv out fb 0 fbdiv
 xrs repp repps repn repns out visns VDDH 0 ibrs rsense
 Cvis visns 0 0.3p  ; window comparator input
-Csw1 rff1 0 2p  ; switch node seen from the feed-forward pin
+* stages off, as when the amplifier carries the load: the switch nodes float on the inductors
+xl1 rff1 out phase_inductor
+Csw1 rff1 0 2p
+xl2 rff2 out phase_inductor
 Csw2 rff2 0 2p
-Rsw1 rff1 0 1meg
-Rsw2 rff2 0 1meg
 Isrc out 0 {isrc}
 
 * probes, sense side on the right
@@ -53,6 +54,10 @@ let tdbp = db(tp)
 let tphp = 180/pi*cph(tp)
 let tdbn = db(tn)
 let tphn = 180/pi*cph(tn)
+
+* put the low-frequency phase of each loop in (-180, 180]
+let tphp = tphp - 360*floor((tphp[0] + 180)/360)
+let tphn = tphn - 360*floor((tphn[0] + 180)/360)
 
 * first downward unity crossing, interpolated on log frequency
 let f = frequency

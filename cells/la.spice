@@ -15,7 +15,7 @@ XMb6 vcp vcp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8
 * input pair
 XMt t1 vbp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 m=48 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; 288 uA tail
 XMtc tail vcp t1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 m=48 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XM1 fl INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 m=4 ad=29 as=29 pd=200.58 ps=200.58  ; weak inversion, gm/Id near 20
+XM1 fl INN tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 m=4 ad=29 as=29 pd=200.58 ps=200.58  ; weak inversion for gm, offset near 1 mV
 XM2 fr INP tail tail sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 m=4 ad=29 as=29 pd=200.58 ps=200.58
 
 * folded cascode
@@ -55,10 +55,14 @@ XCcn xn ccn sky130_fd_pr__cap_mim_m3_1 w=12 l=12  ; small, the nmos gate follows
 XRzn ccn OUT VSS sky130_fd_pr__res_high_po w=2 l=10
 
 * ripple feed-forward
-XCf1 RFF1 f1 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-XRf1 f1 xp VSS sky130_fd_pr__res_high_po w=1 l=76
-XCf2 RFF2 f2 sky130_fd_pr__cap_mim_m3_1 w=40 l=40
-XRf2 f2 xp VSS sky130_fd_pr__res_high_po w=1 l=76
+* OUT enters the mirror side of the fold through two copies of a switch-node branch, so the gate
+* integrates V(SW1) + V(SW2) - 2 VOUT and the envelope does not leak into the ripple path.
+XCf1 RFF1 f1 sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5  ; 6.6 pF
+XRf1 f1 xp VSS sky130_fd_pr__res_high_po w=1 l=110  ; 36 kohm, near gm2 L / (Cgate + Cc)
+XCf2 RFF2 f2 sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5
+XRf2 f2 xp VSS sky130_fd_pr__res_high_po w=1 l=110
+XCfo OUT fo sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5 m=2
+XRfo fo dl VSS sky130_fd_pr__res_high_po w=1 l=110 m=2  ; enters inverted through Mp7 and Mp8
 
 cw_xp xp VSS 0.3p  ; wire load estimate
 cw_xn xn VSS 0.1p  ; wire load estimate

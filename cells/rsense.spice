@@ -1,12 +1,12 @@
 .subckt rsense REPP REPPS REPN REPNS VOUT VISNS VDDH VSS IB
 
 * reference from IB, degenerated so the offset ratio rests on resistor matching
-XMr0 x0 IB sr0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; strong inversion
+XMr0 x0 IB sr0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58  ; strong inversion, 512 um2 for the offset ratio
 XMr0c IB IB x0 x0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; wide, gate on IB, sets the drain of Mr0 as Mr1c sets Mr1
 XRr0 sr0 VSS VSS sky130_fd_pr__res_high_po w=2 l=153  ; 25 kohm
 
 * offset current, 25 x IB
-XMr1 x1 IB sr1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr1 x1 IB sr1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMr1c vbo IB x1 x1 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRr1 sr1 VSS VSS sky130_fd_pr__res_high_po w=2 l=153
 XMr2c vbo vcq o2 o2 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; wide, leaves 0.9 V across Mr2 at -30 C
@@ -17,7 +17,7 @@ XRr3 VDDH sp3 VSS sky130_fd_pr__res_high_po w=2 l=153 m=25  ; 25 units of Rr2, s
 XMr3c VISNS vcq o3 o3 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 m=25 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * bias for mirrors and cascodes, 6 uA units
-XMr4 x4 IB sr4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr4 x4 IB sr4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMr4c vbp IB x4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRr4 sr4 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=38
 XMr5 vbp vbp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; unit pmos
@@ -32,8 +32,8 @@ XMr13 vcq vcq VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435
 XMr16 vcl vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr17 vcl vcl VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; clip gate near VDDH - 3.2 V
 XMr14 vcr vbp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMr15 vcr vcr nvr nvr sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; M1c at its full 0.8 mA density, so M1 keeps 0.2 V
-XRvr nvr VSS VSS sky130_fd_pr__res_high_po w=1 l=100  ; 33 kohm
+XMr15 vcr vcr nvr nvr sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; M1c at its full 0.8 mA density, so M1 keeps 0.3 V
+XRvr nvr VSS VSS sky130_fd_pr__res_high_po w=1 l=152  ; 50 kohm
 
 * drain loop amplifier, pmos replica side, complementary inputs folded into one output
 XMtpp tpp vbp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -67,12 +67,15 @@ XMcnbn gn vcn bbn VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=3 ad=1.16 as=1.16 p
 XMsan ban oan VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMsbn bbn oan VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* Cascodes in the sense paths sit in their own wells (isolated p-wells for nmos) with body on source,
+* so impact-ionization current at high drain voltage returns through the mirror instead of adding to it.
+
 * pmos replica sink and its copy
 XM1 a1 gp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; 480 um2 for 0.3% matching, strong enough in triode at 0.8 mA
 XM1c REPP vcr a1 a1 sky130_fd_pr__nfet_g5v0d10v5 w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58  ; wide, saturated at 0.8 mA with REPP at 0.5 V, long for low drain feedback
 XM2 a2 gp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
 XM2c pd vcr a2 a2 sky130_fd_pr__nfet_g5v0d10v5 w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58
-XCmp gp zp sky130_fd_pr__cap_mim_m3_1 w=40 l=40  ; miller, 3.2 pF
+XCmp gp zp sky130_fd_pr__cap_mim_m3_1 w=55 l=55  ; miller, 6 pF, sized for M1 in triode at 0.8 mA
 XRzp zp REPP VSS sky130_fd_pr__res_high_po w=1 l=22  ; 7.5 kohm, zero below the crossing
 * standing current in M1 and M2 keeps the loop pole up when the pmos replica idles
 XMib1 c1 vbo si1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
@@ -94,10 +97,10 @@ XM4c nd vcp b4 b4 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58
 XCmn gn zn sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; miller, 2 pF
 XRzn zn REPN VSS sky130_fd_pr__res_high_po w=1 l=26  ; 8.8 kohm
 * standing current in M3 and M4, for the same reason
-XMib3 d3 IB si3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib3 d3 IB si3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XRib3 si3 VSS VSS sky130_fd_pr__res_high_po w=2 l=153
 XMib3c b3 IB d3 d3 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMib4 d4 IB si4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib4 d4 IB si4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XRib4 si4 VSS VSS sky130_fd_pr__res_high_po w=2 l=153
 XMib4c b4 IB d4 d4 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMnd f1 nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -62,8 +62,8 @@ xld3n gl ld2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=70 l=0.5 nf=4 ad=20.3 as=20.
 xld3p gl ld2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=110 l=0.5 nf=6 ad=31.9 as=31.9 pd=113.48 ps=113.48 $ turns the low side on in 0.3 ns
 
 * power switches
-xhs SW gh VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2100 l=0.5 nf=105 ad=609 as=609 pd=2160.9 ps=2160.9 $ about 1 ohm, 20 um fingers
-xls SW gl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=232 as=232 pd=823.2 ps=823.2 $ about 0.6 ohm, 20 um fingers
+xhs SW gh VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2100 l=0.5 nf=105 ad=609 as=609 pd=2160.9 ps=2160.9 $ 2.4 ohm at tt, 20 um fingers
+xls SW gl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=40 ad=232 as=232 pd=823.2 ps=823.2 $ 2.2 ohm at tt, 20 um fingers
 
 * gate sensing
 xsln lsoff gl VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ trips near 1 V, about 1 mA in the low side

@@ -141,21 +141,15 @@ class Corner:
         self.ib = ib_ua * 1e-6
         p["ib"] = self.ib
 
-        # amplifier: closed-loop source, output admittance, feed-forward
+        # amplifier: closed-loop source, output admittance, feed-forward, and the replica sensor
         _, folder = self.own("la_ac", vout=self.vout)
         p.update(fitting.amplifier(read_columns(os.path.join(folder, "la_ac.dat")),
                                    read_columns(os.path.join(folder, "la_dc.dat"))))
+        p.update(fitting.sensor(read_columns(os.path.join(folder, "rsense_dc.dat")),
+                                read_columns(os.path.join(folder, "la_ac.dat"))))
         figures, _ = self.own("la_slew", vout=self.vout)
-        up, down, source, sink = require(figures, "la_slew", "slew_up_ma_ns", "slew_down_ma_ns",
-                                         "source_limit_ma", "sink_limit_ma")
-        p.update(la_slew_up=up * 1e6, la_slew_down=down * 1e6, la_source_limit=source * 1e-3,
-                 la_sink_limit=sink * 1e-3)
-
-        # replica sensor
-        figures, folder = self.own("rsense", vout=self.vout)
-        rise, fall = require(figures, "rsense", "delay_rise_ns", "delay_fall_ns")
-        p.update(fitting.sensor(read_columns(os.path.join(folder, "rsense_dc.dat"))))
-        p["rs_delay"] = max(0.0, (rise + fall) / 2 * 1e-9)
+        up, down = require(figures, "la_slew", "slew_up_ma_ns", "slew_down_ma_ns")
+        p.update(la_slew_up=up * 1e6, la_slew_down=down * 1e6)
 
         # window comparator
         figures, _ = self.bench("wcmp")

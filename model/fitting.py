@@ -49,7 +49,7 @@ def source(s, tz, tp, delay):
     return (1 + s * tz) / (1 + s * tp) * np.exp(-s * delay)
 
 
-def fit_admittance(frequency, y, band=(2e5, 50e6)):
+def fit_admittance(frequency, y, band=(1e5, 30e6)):
     inside = (frequency >= band[0]) & (frequency <= band[1])
     s, y = 2j * np.pi * frequency[inside], y[inside]
     if inside.sum() < 8:
@@ -75,7 +75,7 @@ def fit_admittance(frequency, y, band=(2e5, 50e6)):
     return dict(zip(["la_r1", "la_l1", "la_r2", "la_l2", "la_r3"], np.exp(logs))), error
 
 
-def fit_source(frequency, vth, band=(1e5, 30e6)):
+def fit_source(frequency, vth, band=(1e5, 10e6)):
     inside = (frequency >= band[0]) & (frequency <= band[1])
     s, vth = 2j * np.pi * frequency[inside], vth[inside]
     if inside.sum() < 8:
@@ -122,7 +122,7 @@ def amplifier(ac, dc, worst=0.15):
     p, errors = {}, {}
     fitted, errors["admittance"] = fit_admittance(frequency, 1 / impedance)
     p.update(fitted)
-    fitted, _, errors["source"] = fit_source(frequency, thevenin)
+    fitted, gain_ac, errors["source"] = fit_source(frequency, thevenin)
     p.update(fitted)
     fitted, errors["feedforward"] = fit_feedforward(frequency, norton)
     p.update(fitted)
@@ -130,13 +130,37 @@ def amplifier(ac, dc, worst=0.15):
     if bad:
         raise FitError("poor fit of the amplifier: " + ", ".join(f"{name} {100 * e:.0f}% rms" for name, e in bad.items()))
 
+    # The gain a decade below the envelope is a little under the dc gain, so the model takes the
+    # ac gain and an offset that makes it exact at dc in the middle of the envelope range.
     gain, offset = np.polyfit(venv, vout, 1)
-    p.update(la_gain=gain, la_offset=offset, la_fit_error=max(errors.values()))
+    middle = (venv[0] + venv[-1]) / 2
+    p.update(la_gain=gain_ac, la_offset=offset + (gain - gain_ac) * middle, la_gain_dc=gain,
+             la_fit_error=max(errors.values()))
     return p
 
 
-def sensor(dc, span=(-15e-3, 30e-3)):
-    """VISNS = V0 + gain I_LA over the linear span, and the levels where it clips."""
+def sensor_shape(s, tz, w0, zeta, delay):
+    """Replica sensor dynamics, unity at dc: a zero, a resonant pair and a delay."""
+    return (1 + s * tz) / (1 + 2 * zeta * s / w0 + (s / w0) ** 2) * np.exp(-s * delay)
+
+
+def fit_sensor_shape(frequency, h, band=(1e5, 60e6)):
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    s, h = 2j * np.pi * frequency[inside], h[inside] / abs(h[0])
+    if inside.sum() < 8:
+        raise FitError("too few points of the sensor transfer in the fitted band")
+    peak = frequency[inside][np.argmax(np.abs(h))]
+
+    def unpack(x):
+        return x[0] * 1e-9, np.exp(x[1]), np.exp(x[2]), np.exp(x[3])
+
+    start = [0.0, np.log(2 * np.pi * max(peak, 1e6) * 1.5), np.log(0.5), np.log(2e-9)]
+    x, error = levenberg(lambda x: _relative(sensor_shape(s, *unpack(x)), h), start)
+    return dict(zip(["rs_tz", "rs_w0", "rs_zeta", "rs_delay"], unpack(x))), error
+
+
+def sensor(dc, ac=None, span=(-15e-3, 30e-3), worst=0.15):
+    """VISNS = V0 + gain I_LA over the linear span, the levels where it clips, and its dynamics."""
     try:
         current, visns = dc["ila"], dc["vis"]
     except KeyError as missing:
@@ -147,4 +171,14 @@ def sensor(dc, span=(-15e-3, 30e-3)):
     gain, v0 = np.polyfit(current[inside], visns[inside], 1)
     if gain <= 0:
         raise FitError("VISNS does not rise with the amplifier current")
-    return {"rs_v0": v0, "rs_gain": gain, "rs_vmax": float(np.max(visns)), "rs_vmin": float(np.min(visns))}
+    p = {"rs_v0": v0, "rs_gain": gain, "rs_vmax": float(np.max(visns)), "rs_vmin": float(np.min(visns))}
+    if ac is not None:
+        try:
+            h = (ac["hr2"] + 1j * ac["hi2"]) / (ac["ir2"] + 1j * ac["ii2"])
+        except KeyError as missing:
+            raise FitError(f"the sensor run lacks the vector {missing}")
+        shape, error = fit_sensor_shape(ac["frequency"], h)
+        if not error <= worst:
+            raise FitError(f"poor fit of the sensor dynamics, {100 * error:.0f}% rms")
+        p.update(shape)
+    return p

@@ -28,21 +28,20 @@ rload out rl 50
 cblock rl 0 1
 iload out 0 dc {ila} ac {iac}
 
-.save v(out) i(vmeter)
+.save v(out) i(vmeter) v(visns)
 
 .control
-ac dec 20 100k 100meg
+ac dec 20 100k 200meg
 alterparam vac=0
 alterparam iac=1
 reset
-ac dec 20 100k 100meg
+ac dec 20 100k 200meg
 alterparam iac=0
 alterparam fac1=1
 reset
-ac dec 20 100k 100meg
+ac dec 20 100k 200meg
 
-* complex parts for the fit: envelope, current injection, feed-forward
-let f = ac1.frequency
+* complex parts for the fits: envelope, current injection with its VISNS, feed-forward
 let vr1 = real(ac1.v(out))
 let vi1 = imag(ac1.v(out))
 let ir1 = real(ac1.i(vmeter))
@@ -51,6 +50,8 @@ let vr2 = real(ac2.v(out))
 let vi2 = imag(ac2.v(out))
 let ir2 = real(ac2.i(vmeter))
 let ii2 = imag(ac2.i(vmeter))
+let hr2 = real(ac2.v(visns))
+let hi2 = imag(ac2.v(visns))
 let vr3 = real(ac3.v(out))
 let vi3 = imag(ac3.v(out))
 let ir3 = real(ac3.i(vmeter))
@@ -58,11 +59,17 @@ let ii3 = imag(ac3.i(vmeter))
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata la_ac.dat vr1 vi1 ir1 ii1 vr2 vi2 ir2 ii2 vr3 vi3 ir3 ii3
+wrdata la_ac.dat vr1 vi1 ir1 ii1 vr2 vi2 ir2 ii2 hr2 hi2 vr3 vi3 ir3 ii3
 
 * static transfer with the amplifier idle
 dc venv 0.25 1.8 0.05
 let vo = v(out)
 wrdata la_dc.dat vo
+
+* replica sensor transfer, sourced current positive
+dc iload -30m 50m 2m
+let ila = i(vmeter)
+let vis = v(visns)
+wrdata rsense_dc.dat ila vis
 .endc
 .end
