@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build unit test track quiescent overlap signoff clean
+.PHONY: all build unit test track quiescent overlap dcstep ramp mismatch signoff clean
 
 all: build
 
@@ -15,6 +15,13 @@ unit:
 
 track quiescent overlap: build
 	signoff sim signoff/haytrack.toml $@ --corner $(CORNER)
+
+dcstep ramp: build
+	signoff sim benches/sweeps.toml $@ --corner $(CORNER)
+
+# replica mismatch at the cold corner with more samples than the locked row
+mismatch:
+	signoff sim signoff/haytrack.toml replica --corner ss --samples 30 --at isrc=5m,vout=0.5
 
 signoff: build
 	mkdir -p build

@@ -158,7 +158,37 @@ def overlap_figures(waves):
     }
 
 
-BENCHES = {"track": track_figures, "quiescent": quiescent_figures, "overlap": overlap_figures}
+# the last 1 us of each 1.5 us step of the dcstep deck, once the phases have settled
+STEPS = [(3.5e-6 + 1.5e-6 * step, 4.5e-6 + 1.5e-6 * step) for step in range(6)]
+
+
+def dcstep_figures(waves):
+    """Worst phase current and slowest switching over the held steps of a DC output sweep."""
+    peaks, rates = [], []
+    for window in STEPS:
+        grid, w = resample(waves, window)
+        supply = float(np.mean(vector(w, "v(vddh_src)")))
+        peaks.append(max(peak_abs(vector(w, "i(vl1)")), peak_abs(vector(w, "i(vl2)"))))
+        rates.append(switching_mhz(grid, [vector(w, "v(sw1)"), vector(w, "v(sw2)")], supply))
+    figures = {"phase_peak_ma": 1e3 * max(peaks), "fsw_min_mhz": min(rates)}
+    for step, (peak, rate) in enumerate(zip(peaks, rates)):
+        figures[f"step{step}_phase_peak_ma"] = 1e3 * peak
+        figures[f"step{step}_fsw_mhz"] = rate
+    return figures
+
+
+def ramp_figures(waves):
+    """Amplifier and phase current peaks while the output ramps slowly through VDDH/2."""
+    grid, w = resample(waves, (3.5e-6, 11e-6))
+    return {
+        "la_peak_ma": 1e3 * peak_abs(vector(w, "i(vla)")),
+        "phase_peak_ma": 1e3 * max(peak_abs(vector(w, "i(vl1)")), peak_abs(vector(w, "i(vl2)"))),
+        "error_peak_mv": 1e3 * peak_abs(vector(w, "v(vout)") - 2 * vector(w, "v(venv)")),
+    }
+
+
+BENCHES = {"track": track_figures, "quiescent": quiescent_figures, "overlap": overlap_figures,
+           "dcstep": dcstep_figures, "ramp": ramp_figures}
 
 
 def main(argv=None):

@@ -3,14 +3,18 @@
 * inductor replica and reference
 * Both halves are divided by two toward mid, so the pair sees V(VOUT)/2 + 0.35 V plus half the DCR drop
 * and stays in its common-mode range at VOUT = 3.6 V. The level of mid cancels in the difference.
+* The divider capacitors go to VDDH and VSS in the ratio of mid, never to mid itself. On mid they
+* coupled 10 pF of VOUT into a 47 kohm node, which swung mid and casc with VOUT and cut ISNS to 0.4 V.
 xrx SW cx VSS sky130_fd_pr__res_high_po_0p35 l=1002.3 $ 1 Mohm, Rx Cx = L/DCR = 10 us
 xra cx mid VSS sky130_fd_pr__res_high_po_0p35 l=1002.3 $ equal to xrx for a ratio of one half
 xcx1 cx VOUT sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55 $ 10 pF
-xcx2 cx mid sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55 $ equal to xcx1, compensates the divider
+xcx2h cx VDDH sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31 $ 1.4 pF, with xcx2l equal to xcx1, split as mid is
+xcx2l cx VSS sky130_fd_pr__cap_mim_m3_1 w=65.42 l=65.42 $ 8.6 pF
 xrtop VOUT ref VSS sky130_fd_pr__res_high_po_0p35 l=1002.3 $ copy of the replica network on VOUT
 xrbot ref mid VSS sky130_fd_pr__res_high_po_0p35 l=1002.3
 xctop ref VOUT sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
-xcbot ref mid sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
+xcboth ref VDDH sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
+xcbotl ref VSS sky130_fd_pr__cap_mim_m3_1 w=65.42 l=65.42
 xrmid1 VDDH casc VSS sky130_fd_pr__res_high_po_0p35 l=160.2 $ casc at 0.6 VDDH, mid at 0.14 VDDH, 12 uA
 xrmid3 casc mid VSS sky130_fd_pr__res_high_po_0p35 l=184.6
 xrmid2 mid VSS VSS sky130_fd_pr__res_high_po_0p35 l=55.2

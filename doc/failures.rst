@@ -54,6 +54,69 @@ LT offset (pcmp bench, tt)
    Channel-length modulation in L = 1 um mirrors gave -9 mV of offset. L = 2 um brought it to
    -1.7 mV, at the cost of a delay that rose from 4.5 to 7 ns.
 
+la, fbdiv and rsense
+--------------------
+
+VISNS range against the replica rows (replica bench, 80 mA)
+   A linear VISNS at 80 mA would need 5.5 V. A clip device diverts the excess into the lower
+   segment of R_S (4 kohm and 1 kohm in series), and the replica bench reads the current of that
+   segment, so the row still counts the whole replica current.
+
+Impact ionisation in the sense path (replica bench, ss)
+   The kit's PMOS drain current grows by up to 5% through impact ionisation at 3 V and -30 C,
+   which left +8% of ratio error. Every cascode in the sense path has its body on its source, so
+   its NMOS devices need isolated p-wells in deep n-well when drawn. The benches read terminal
+   currents only.
+
+Width bias in the offset ratio (replica bench, tt)
+   The 1x and 25x offset resistors had different widths, so their ratio carried the kit's width
+   bias. The 25x resistor is now 25 copies of the 1x unit.
+
+Output NMOS fingers (replica bench, tt)
+   With 30 um fingers the output NMOS and its 3/0.5 um replica differed by 1.7%. The output NMOS
+   is 100 fingers of 3/0.5 um, each the replica's size.
+
+Unstable NMOS drain loop (replica_pm bench, tt)
+   The control device of the NMOS loop ran in triode. It is wider now, both loops carry a 12 uA
+   standing current, and each has Miller compensation with a nulling resistor.
+
+Feed-forward leaked the envelope (la_ff bench, tt)
+   A high-pass on the switch nodes alone let 11 to 25 mA of envelope current through at 1 MHz. A
+   branch from OUT of weight -2 enters the mirror side of the folded cascode, so the gate
+   integrates V(SW1) + V(SW2) - 2 VOUT. That branch is positive feedback which only the
+   inductors cancel, so the pm and replica_pm benches model each switch node as a quiet source
+   behind its 10 uH inductor, or floating on it when the stages are off. With 2 pF to VSS in their
+   place the loop showed right-half-plane poles.
+
+stage
+-----
+
+Shoot-through read as zero (stage bench, tt)
+   The kit reports a positive drain current for PMOS conduction and for reverse conduction of
+   either switch, so the first shoot-through figure read zero even with a forced overlap. A
+   switch's current now counts only while the switch-node voltage lets it flow from VDDH to VSS.
+   A copy with forced overlap then read 722 pC.
+
+Sense inverters skewed the wrong way (stage bench, tt)
+   The dead-time sense inverters had their skew reversed, since a strong PMOS raises the trip
+   point. DC sweeps gave the true trip points (about 1.0 V and VDDH - 1.3 V) and the sizes were
+   corrected.
+
+alloc
+-----
+
+$ROOT in listed cells
+   signoff substitutes $ROOT in decks and their includes but not in listed cells, so the d_cosim
+   model line lives in rtl/alloc_model.spice, which benches/fullchip.spice includes.
+
+Parallel cosim builds
+   Three corners of one bench built the Verilator library at once and the link failed. Each
+   build works in a temporary folder of its own and moves its result into place.
+
+Icarus and enums
+   Icarus rejects an enum assigned from a conditional without a cast, so the phase encoding is
+   two localparams.
+
 Benches
 -------
 
@@ -63,3 +126,7 @@ Triangle source
 
 Measures after linearize
    ngspice drops meas results after `linearize`, so the results are copied to strings first.
+
+Measures in a control section
+   In a .control block, meas takes neither par() nor {vddl}. The decks use let vectors and the
+   measured supply instead.

@@ -42,6 +42,15 @@ def run(**overrides):
     return waves
 
 
+def long_run():
+    """The record of run() repeated out to 12 us, as the dcstep and ramp decks write it."""
+    base = run()
+    time = np.concatenate([[0.0], np.cumsum(np.tile([0.07e-9, 0.13e-9], 60050))])
+    waves = {name: np.interp(time, base["time"], values, period=6e-6) for name, values in base.items()}
+    waves["time"] = time
+    return waves
+
+
 def write(waves, path, names=NAMES):
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
@@ -124,6 +133,37 @@ class Overlap(unittest.TestCase):
         figures = measure.overlap_figures(run(**{"v(xdut.c2)": short}))
         self.assertAlmostEqual(figures["duty1_pct"], 70, delta=0.5)
         self.assertAlmostEqual(figures["duty2_pct"], 30, delta=0.5)
+
+
+class DCStep(unittest.TestCase):
+    def record(self, runaway_step):
+        waves = long_run()
+        time = waves["time"]
+        start = 3.0e-6 + 1.5e-6 * runaway_step
+        runaway = (time > start) & (time < start + 1.5e-6)
+        waves["i(vl2)"] = np.where(runaway, -0.3 * (time - start) / 1.5e-6, 0.02)
+        waves["v(sw2)"] = np.where(runaway, 0.0, waves["v(sw2)"])
+        return waves
+
+    def test_runaway_step_is_found_wherever_it_is(self):
+        for step in (1, 4):
+            figures = measure.dcstep_figures(self.record(step))
+            self.assertAlmostEqual(figures["phase_peak_ma"], 300, delta=2)
+            self.assertAlmostEqual(figures["fsw_min_mhz"], 5.0, delta=1.1)
+            self.assertAlmostEqual(figures[f"step{step}_phase_peak_ma"], 300, delta=2)
+            self.assertAlmostEqual(figures[f"step{5 - step}_fsw_mhz"], 10.0, delta=1.1)
+
+
+class Ramp(unittest.TestCase):
+    def test_peaks_in_either_phase_and_sign(self):
+        base = long_run()
+        time = base["time"]
+        spike = np.where(abs(time - 7e-6) < 5e-9, 1.0, 0.0)
+        for first, second in ((0.25, -0.1), (0.1, -0.25)):
+            waves = dict(base, **{"i(vl1)": first * spike, "i(vl2)": second * spike, "i(vla)": -0.08 * spike})
+            figures = measure.ramp_figures(waves)
+            self.assertAlmostEqual(figures["phase_peak_ma"], 250, delta=1)
+            self.assertAlmostEqual(figures["la_peak_ma"], 80, delta=1)
 
 
 class Edges(unittest.TestCase):
