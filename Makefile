@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build unit test track quiescent overlap dcstep ramp mismatch signoff clean
+.PHONY: all build unit test track quiescent overlap dcstep ramp mismatch mdcr-pair plots signoff clean
 
 all: build
 
@@ -18,6 +18,9 @@ track quiescent overlap: build
 
 dcstep ramp: build
 	signoff sim benches/sweeps.toml $@ --corner $(CORNER)
+
+mdcr-pair: build
+	signoff sim benches/sweeps.toml mdcr_pair --corner $(CORNER)
 
 # replica mismatch at the cold corner with more samples than the locked row
 mismatch:

@@ -1,12 +1,18 @@
 window comparator thresholds and delays
 
 .param ib=12u
-.param vu=1.525 vl=1.325
+.param vu={1.525*ib/12u} vl={1.325*ib/12u}
 .param od1=0.05 od2=0.005
 
 vvddh vddh 0 {vdd}
 vvddl vddl 0 {vddl}
 iib vddh ib {ib}
+
+* V0 made as rsense makes it: 25 x IB in a copy of R_S
+iv0 0 v0_in {25*ib}
+vv0 v0_in v0 0
+xrsa v0 rsb 0 sky130_fd_pr__res_high_po w=2 l=23.38
+xrsb rsb 0 0 sky130_fd_pr__res_high_po w=2 l=4.92
 
 * slow ramps for the thresholds, then steps around them
 vsrc src 0 pwl(0 {0.9*ib/12u} 0.5u {0.9*ib/12u} 11.5u {2.0*ib/12u} 12u {2.0*ib/12u} 23u {0.9*ib/12u} 23.5u {0.9*ib/12u}
@@ -23,7 +29,7 @@ ccm cm 0 30f
 ccmh cmh 0 50f
 cvisns visns 0 40f
 
-.save v(visns) v(cm) v(cmh) v(vddl) i(vvddh) i(vvddl)
+.save v(v0) i(vv0) v(visns) v(cm) v(cmh) v(vddl) i(vvddh) i(vvddl)
 .tran 1n 26u
 
 .control
@@ -43,10 +49,25 @@ meas tran v_up find v(visns) at=$&t_up > /dev/null
 meas tran v_down find v(visns) at=$&t_down > /dev/null
 let upper_mv = v_up * 1000
 let lower_mv = v_down * 1000
+meas tran v0 avg v(v0) from=23u to=23.5u > /dev/null
+meas tran i0 avg i(vv0) from=23u to=23.5u > /dev/null
+let v0_mv = v0 * 1000
+let upper_rel_mv = upper_mv - v0_mv
+let lower_rel_mv = lower_mv - v0_mv
+
+* thresholds as LA current, through R_S = V0 / (25 IB) and the 100:1 replicas
+let ma_per_mv = abs(i0) / v0 * 100
+let upper_ma = upper_rel_mv * ma_per_mv
+let lower_ma = lower_rel_mv * ma_per_mv
 let iq_ua = -idd * 1e6
 let iql_ua = -iddl * 1e6
 echo "upper_mv = $&upper_mv"
 echo "lower_mv = $&lower_mv"
+echo "v0_mv = $&v0_mv"
+echo "upper_rel_mv = $&upper_rel_mv"
+echo "lower_rel_mv = $&lower_rel_mv"
+echo "upper_ma = $&upper_ma"
+echo "lower_ma = $&lower_ma"
 echo "iq_ua = $&iq_ua"
 echo "iql_ua = $&iql_ua"
 set vus = "$&v_up"

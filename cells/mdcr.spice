@@ -4,7 +4,8 @@
 * Both halves are divided by two toward mid, so the pair sees V(VOUT)/2 + 0.35 V plus half the DCR drop
 * and stays in its common-mode range at VOUT = 3.6 V. The level of mid cancels in the difference.
 * The divider capacitors go to VDDH and VSS in the ratio of mid, never to mid itself. On mid they
-* coupled 10 pF of VOUT into a 47 kohm node, which swung mid and casc with VOUT and cut ISNS to 0.4 V.
+* coupled 10 pF of VOUT into a 47 kohm node, which swung mid and casc with VOUT and pulled ISNS
+* down to 0.1 V with no phase current.
 xrx SW cx VSS sky130_fd_pr__res_high_po_0p35 l=1002.3 $ 1 Mohm, Rx Cx = L/DCR = 10 us
 xra cx mid VSS sky130_fd_pr__res_high_po_0p35 l=1002.3 $ equal to xrx for a ratio of one half
 xcx1 cx VOUT sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55 $ 10 pF
@@ -15,8 +16,7 @@ xrbot ref mid VSS sky130_fd_pr__res_high_po_0p35 l=1002.3
 xctop ref VOUT sky130_fd_pr__cap_mim_m3_1 w=70.55 l=70.55
 xcboth ref VDDH sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
 xcbotl ref VSS sky130_fd_pr__cap_mim_m3_1 w=65.42 l=65.42
-xrmid1 VDDH casc VSS sky130_fd_pr__res_high_po_0p35 l=160.2 $ casc at 0.6 VDDH, mid at 0.14 VDDH, 12 uA
-xrmid3 casc mid VSS sky130_fd_pr__res_high_po_0p35 l=184.6
+xrmid1 VDDH mid VSS sky130_fd_pr__res_high_po_0p35 l=345.8 $ mid at 0.14 VDDH, 12 uA
 xrmid2 mid VSS VSS sky130_fd_pr__res_high_po_0p35 l=55.2
 
 * bias
@@ -24,6 +24,13 @@ xnib IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xnpb pbias IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xppb pbias pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 12 uA unit
 xcpb VDDH pbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+
+* output cascode gate
+* casc sits one cascode Vsg and 0.9 V below VDDH, so the output sources keep their headroom at
+* 4.5 V and -30 C. Taken from a fixed fraction of VDDH it left them 0.2 V and cost a fifth of the gain.
+xncs casc IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA
+xpcr casc casc csrc VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ xpcas at its density
+xrcs VDDH csrc VSS sky130_fd_pr__res_high_po_0p35 l=74.27 $ 75 kohm, 0.9 V for the vov of xpoff and xpm2o
 
 * degenerated input pair
 xps1 s1 pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 48 uA, covers the 0.6 A end

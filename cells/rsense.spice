@@ -1,23 +1,23 @@
 .subckt rsense REPP REPPS REPN REPNS VOUT VISNS VDDH VSS IB
 
 * reference from IB, degenerated so the offset ratio rests on resistor matching
-XMr0 x0 IB sr0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58  ; strong inversion, 512 um2 for the offset ratio
+XMr0 x0 IB sr0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58  ; strong inversion, 512 um2 for the offset ratio
 XMr0c IB IB x0 x0 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; wide, gate on IB, sets the drain of Mr0 as Mr1c sets Mr1
 XRr0 sr0 VSS VSS sky130_fd_pr__res_high_po w=2 l=153  ; 25 kohm
 
 * offset current, 25 x IB
-XMr1 x1 IB sr1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMr1 x1 IB sr1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMr1c vbo IB x1 x1 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRr1 sr1 VSS VSS sky130_fd_pr__res_high_po w=2 l=153
-XMr2c vbo vcq o2 o2 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  ; wide, leaves 0.9 V across Mr2 at -30 C
-XMr2 o2 vbo sp2 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58  ; saturated with 0.4 V to spare
+XMr2c vbo vcq o2 o2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; wide, leaves 0.9 V across Mr2 at -30 C
+XMr2 o2 vbo sp2 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  ; saturated with 0.4 V to spare
 XRr2 VDDH sp2 VSS sky130_fd_pr__res_high_po w=2 l=153  ; 25 kohm
-XMr3 o3 vbo sp3 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 m=25 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XMr3 o3 vbo sp3 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 m=25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRr3 VDDH sp3 VSS sky130_fd_pr__res_high_po w=2 l=153 m=25  ; 25 units of Rr2, so width bias cancels
-XMr3c VISNS vcq o3 o3 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 m=25 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMr3c VISNS vcq o3 o3 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * bias for mirrors and cascodes, 6 uA units
-XMr4 x4 IB sr4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XMr4 x4 IB sr4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMr4c vbp IB x4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRr4 sr4 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=38
 XMr5 vbp vbp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  ; unit pmos
@@ -28,12 +28,18 @@ XMr9 vcn vcn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=4 ad=0.87 as=0.87 pd=6.5
 XMr10 vcp vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr11 vcp vcp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; pmos cascode gates near VDDH - 1.6 V
 XMr12 vcq vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr13 vcq vcq VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; pmos cascode gates for the VISNS sources, near VDDH - 2.6 V
+XMr13 vcq vcq VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=5 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; pmos cascode gates for the VISNS sources, near VDDH - 2.6 V
+XMr18 vcs vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr19 vcs vcs VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMr16 vcl vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr17 vcl vcl VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=12 ad=0.435 as=0.435 pd=3.58 ps=3.58  ; clip gate near VDDH - 3.2 V
-XMr14 vcr vbp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMr15 vcr vcr nvr nvr sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=2 ad=1.305 as=1.305 pd=9.58 ps=9.58  ; M1c at its full 0.8 mA density, so M1 keeps 0.3 V
-XRvr nvr VSS VSS sky130_fd_pr__res_high_po w=1 l=152  ; 50 kohm
+XMr14 vcrg vbp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMr15b vcrg vcrg vcrm vcrm sky130_fd_pr__nfet_g5v0d10v5 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMr15 vcrm vcrm nvr nvr sky130_fd_pr__nfet_g5v0d10v5 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XRvr nvr VSS VSS sky130_fd_pr__res_high_po w=1 l=76
+XMr20 VDDH vcrg vcr vcr sky130_fd_pr__nfet_g5v0d10v5 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMr21 vcr vbn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCvr vcr VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * drain loop amplifier, pmos replica side, complementary inputs folded into one output
 XMtpp tpp vbp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -71,38 +77,37 @@ XMsbn bbn oan VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=3 ad=1.16 as=1.16 p
 * so impact-ionization current at high drain voltage returns through the mirror instead of adding to it.
 
 * pmos replica sink and its copy
-XM1 a1 gp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58  ; 480 um2 for 0.3% matching, strong enough in triode at 0.8 mA
-XM1c REPP vcr a1 a1 sky130_fd_pr__nfet_g5v0d10v5 w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58  ; wide, saturated at 0.8 mA with REPP at 0.5 V, long for low drain feedback
-XM2 a2 gp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=120 l=4 ad=34.8 as=34.8 pd=240.58 ps=240.58
-XM2c pd vcr a2 a2 sky130_fd_pr__nfet_g5v0d10v5 w=600 l=2 ad=174 as=174 pd=1200.58 ps=1200.58
-XCmp gp zp sky130_fd_pr__cap_mim_m3_1 w=55 l=55  ; miller, 6 pF, sized for M1 in triode at 0.8 mA
-XRzp zp REPP VSS sky130_fd_pr__res_high_po w=1 l=22  ; 7.5 kohm, zero below the crossing
-* standing current in M1 and M2 keeps the loop pole up when the pmos replica idles
-XMib1 c1 vbo si1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XRib1 VDDH si1 VSS sky130_fd_pr__res_high_po w=2 l=153
-XMib1c a1 vcq c1 c1 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMib2 c2 vbo si2 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58
-XRib2 VDDH si2 VSS sky130_fd_pr__res_high_po w=2 l=153
-XMib2c a2 vcq c2 c2 sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMpd e1 pd VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58  ; 0.8 mA within 0.9 V, 800 um2 for matching
-XMpdc pd vcq e1 e1 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58  ; long, pmos drain-induced lowering is strong
-XMpm e2 pd VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58
-XMpmc VISNS vcq e2 e2 sky130_fd_pr__pfet_g5v0d10v5 w=400 l=4 ad=116 as=116 pd=800.58 ps=800.58
+XM1 a1 gp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58  ; 480 um2 for 0.3% matching, strong enough in triode at 0.8 mA
+XM1c REPP vcr a1 a1 sky130_fd_pr__nfet_g5v0d10v5 w=450 l=1.5 ad=130.5 as=130.5 pd=900.58 ps=900.58  ; wide, saturated at 0.8 mA with REPP at 0.5 V, long for low drain feedback
+XM2 a2 gp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM2c pd vcr a2 a2 sky130_fd_pr__nfet_g5v0d10v5 w=450 l=1.5 ad=130.5 as=130.5 pd=900.58 ps=900.58
+XMgc VSS vcn gp gp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCmp gp zp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XRzp zp REPP VSS sky130_fd_pr__res_high_po w=1 l=40
+* standing current into REPP, so the loop can raise REPP faster than the replica alone allows,
+* and its match taken out of the copy
+XMib1 c1 vbo si1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRib1 VDDH si1 VSS sky130_fd_pr__res_high_po w=2 l=153 m=2
+XMib1c REPP vcs c1 c1 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpd e1 pd VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58  ; 0.8 mA within 0.9 V, 800 um2 for matching
+XMpdc pd vcq e1 e1 sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58  ; long, pmos drain-induced lowering is strong
+XMpm e2 pd VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
+XMpmc VISNS vcq e2 e2 sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
 
 * nmos replica source and its copy
-XM3 b3 gn VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58  ; saturated with 0.3 V at 0.25 mA
+XM3 b3 gn VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  ; saturated with 0.3 V at 0.25 mA
 XM3c REPN vcp b3 b3 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM4 b4 gn VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+XM4 b4 gn VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM4c nd vcp b4 b4 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCmn gn zn sky130_fd_pr__cap_mim_m3_1 w=32 l=32  ; miller, 2 pF
-XRzn zn REPN VSS sky130_fd_pr__res_high_po w=1 l=26  ; 8.8 kohm
-* standing current in M3 and M4, for the same reason
-XMib3 d3 IB si3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRib3 si3 VSS VSS sky130_fd_pr__res_high_po w=2 l=153
-XMib3c b3 IB d3 d3 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMib4 d4 IB si4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRib4 si4 VSS VSS sky130_fd_pr__res_high_po w=2 l=153
-XMib4c b4 IB d4 d4 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMgcn VDDH vcp gn gn sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCmn gn zn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XRzn zn REPN VSS sky130_fd_pr__res_high_po w=1 l=30
+* standing current out of REPN, equal to the one into REPP, so the two cancel in VISNS
+XMsd c3 vbo si3 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRsd VDDH si3 VSS sky130_fd_pr__res_high_po w=2 l=153 m=2
+XMsdc vsn vcs c3 c3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMsnd vsn vsn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMsn REPN vsn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMnd f1 nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMndc nd vcn f1 f1 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMnm f2 nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -1,20 +1,66 @@
 .subckt wcmp VISNS CM CMH VDDH VDDL VSS IB
 
 * bias
-xnib IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA input diode
-xnpt pthresh IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xppt pthresh pthresh VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, sets the threshold current
-xnpb pbias IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IB lands on a degenerated diode as in rsense, and every copy of it is made the same way,
+* so the threshold current follows IB exactly as the offset current of VISNS does.
+xnibc IB IB xib xib sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, sets the drain of xnib as xntc sets xnt
+xnib xib IB sib VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ strong inversion, 500 um2 for the threshold ratio
+xrib sib VSS VSS sky130_fd_pr__res_high_po w=2 l=153 $ 25 kohm, 0.3 V at 12 uA
+xnpbc pbias IB xpb xpb sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xnpb xpb IB spb VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xrpb spb VSS VSS sky130_fd_pr__res_high_po w=2 l=153
 xppb pbias pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA unit of the comparator sources
+xncqc vcq IB xcq xcq sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xncq xcq IB scq VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xrcq scq VSS VSS sky130_fd_pr__res_high_po w=2 l=153
+xpcq vcq vcq VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode gate near VDDH - 2.6 V
+xcpb VDDH pbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+xccq VDDH vcq sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+
+* threshold current, 2 x IB
 * The threshold current has its own gate line. On a shared line the switching comparators
 * moved both thresholds by 20 to 30 mV.
-xcpt VDDH pthresh sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-xcpb VDDH pbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+xntc tref IB xt xt sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xnt xt IB st VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xrt st VSS VSS sky130_fd_pr__res_high_po w=2 l=153
+xptc tref vcq ot ot sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ holds the drain of xpt where xpto sits
+xpt ot tref spt VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ 512 um2, degenerated so the ratio rests on the resistors
+xrpt VDDH spt VSS sky130_fd_pr__res_high_po w=2 l=153 $ 25 kohm
+xpto oo tref spo VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 m=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
+xrpo VDDH spo VSS sky130_fd_pr__res_high_po w=2 l=153 m=2 $ two units of xrpt, so width bias cancels
+xptoc upper vcq oo oo sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcpt VDDH tref sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
 * thresholds
-xpth upper pthresh VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 24 uA into the string
-xrwin upper lower VSS sky130_fd_pr__res_high_po_1p41 l=26.85 $ window, 200 mV at 12 uA of IB
-xrlow lower VSS VSS sky130_fd_pr__res_high_po_1p41 l=225.6 $ lower threshold, 1.325 V at 12 uA of IB
+* R_S of rsense is two heads in 5 kohm, so the string is built of 2.5 kohm units of the same width
+* and keeps that ratio of heads to body over corners and temperature. Each node sits at
+* (25 IB + I/100) x R_S for its LA current I, with I_U = 0.5 mA and I_L = -3.5 mA at 12 uA of IB.
+xrw1 upper w1 VSS sky130_fd_pr__res_high_po w=2 l=14.15 $ 2.5 kohm unit, half of R_S
+xrw2 w1 w2 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrw3 w2 w3 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrw4 w3 lower VSS sky130_fd_pr__res_high_po w=2 l=3.894 $ 0.333 unit, window 3.333 units = 200 mV at 12 uA
+xrl1 lower l1 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl2 l1 l2 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl3 l2 l3 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl4 l3 l4 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl5 l4 l5 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl6 l5 l6 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl7 l6 l7 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl8 l7 l8 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl9 l8 l9 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl10 l9 l10 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl11 l10 l11 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl12 l11 l12 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl13 l12 l13 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl14 l13 l14 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl15 l14 l15 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl16 l15 l16 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl17 l16 l17 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl18 l17 l18 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl19 l18 l19 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl20 l19 l20 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl21 l20 l21 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl22 l21 VSS VSS sky130_fd_pr__res_high_po w=2 l=15.433 $ 1.083 units, lower 22.083 units = 1.325 V at 12 uA
 xcupper upper VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback
 xclower lower VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback
 
@@ -30,6 +76,10 @@ xnu3 mu d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 xpu3 mu mu VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpu4 set_n mu VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnu4 set_n d2u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* set_n balances at the level of mu, 1.5 V above where a logic gate trips, which left 18 mV of
+* offset. A second stage that copies the mu branch trips exactly at that balance.
+xpu5 set set_n VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xpu3
+xnu7 set d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xnu3
 
 * lower comparator
 xplt taill pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 72 uA tail
@@ -43,16 +93,18 @@ xnl3 ml d1l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16
 xpl3 ml ml VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpl4 reset_n ml VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnl4 reset_n d2l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpl5 reset reset_n VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xnl7 reset d1l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * set-reset latch
-xpq1 latch set_n VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nand gates
-xpq2 latch latch_n VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnq1 latch set_n nq VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnq2 nq latch_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpqb1 latch_n reset_n VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpqb2 latch_n latch VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnqb1 latch_n reset_n nqb VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnqb2 nqb latch VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpq1 nq set VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nor gates, pmos stack at twice the nmos
+xpq2 latch_n latch nq VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnq1 latch_n set VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnq2 latch_n latch VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpqb1 nqb reset VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpqb2 latch latch_n nqb VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnqb1 latch reset VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnqb2 latch latch_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * outputs
 xpcmh CMH latch_n VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the pcmp select line

@@ -39,54 +39,47 @@ def _relative(model, measured):
     return np.concatenate([error.real, error.imag])
 
 
-def admittance(s, r1, l1, r2, l2, r3):
-    """Closed-loop output admittance: the loop branch L_eq, a damped branch, and a conductance."""
-    return 1 / (r1 + s * l1) + 1 / (r2 + s * l2) + 1 / r3
+def admittance(s, r1, l1, r2, l2, r3, l3, rg):
+    """Closed-loop output admittance: the loop branch L_eq, two damped branches and a conductance."""
+    return 1 / (r1 + s * l1) + 1 / (r2 + s * l2) + 1 / (r3 + s * l3) + 1 / rg
 
 
-def source(s, tz, tp, delay):
-    """Closed-loop source per volt of envelope, unity at dc."""
-    return (1 + s * tz) / (1 + s * tp) * np.exp(-s * delay)
+def source(s, tz1, tp1, tz2, tp2, delay):
+    """Closed-loop source per volt of envelope, unity at dc: two lead-lag pairs and a delay."""
+    return (1 + s * tz1) / (1 + s * tp1) * (1 + s * tz2) / (1 + s * tp2) * np.exp(-s * delay)
 
 
-def fit_admittance(frequency, y, band=(1e5, 30e6)):
+def fit_admittance(frequency, y, band=(1e5, 60e6)):
     inside = (frequency >= band[0]) & (frequency <= band[1])
     s, y = 2j * np.pi * frequency[inside], y[inside]
-    if inside.sum() < 8:
+    if inside.sum() < 12:
         raise FitError("too few points of the output admittance in the fitted band")
 
-    # start from the best single corner of the damped branch, with the loop branch lossless
-    best = None
-    for tau in np.logspace(-9.5, -6, 200):
-        basis = np.stack([1 / s, 1 / (1 + s * tau), np.ones_like(s)], axis=1) / np.abs(y)[:, None]
-        matrix = np.concatenate([basis.real, basis.imag])
-        target = np.concatenate([(y / np.abs(y)).real, (y / np.abs(y)).imag])
-        coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-        error = np.sum((matrix @ coefficients - target) ** 2)
-        if np.all(coefficients > 0) and (best is None or error < best[0]):
-            best = (error, tau, coefficients)
-    if best is None:
-        raise FitError("the output admittance has no passive fit")
-    _, tau, (a, b, c) = best
-    l1, r2, r3 = 1 / a, 1 / b, 1 / c
-    start = np.log([l1 * 2 * np.pi * 1e5 * 0.01, l1, r2, tau * r2, r3])
-
+    # loop branch from the lowest frequency, damped branches with corners at 3 and 40 MHz
+    l1 = abs(1 / (s[0] * y[0]))
+    start = np.log([2 * np.pi * 1e4 * l1, l1, 20.0, 20.0 / (2 * np.pi * 3e6), 60.0, 60.0 / (2 * np.pi * 40e6), 100.0])
     logs, error = levenberg(lambda x: _relative(admittance(s, *np.exp(x)), y), start)
-    return dict(zip(["la_r1", "la_l1", "la_r2", "la_l2", "la_r3"], np.exp(logs))), error
+    names = ["la_r1", "la_l1", "la_r2", "la_l2", "la_r3", "la_l3", "la_rg"]
+    return dict(zip(names, np.exp(logs))), error
 
 
-def fit_source(frequency, vth, band=(1e5, 10e6)):
+def fit_source(frequency, vth, band=(1e5, 30e6)):
     inside = (frequency >= band[0]) & (frequency <= band[1])
     s, vth = 2j * np.pi * frequency[inside], vth[inside]
-    if inside.sum() < 8:
+    if inside.sum() < 12:
         raise FitError("too few points of the closed-loop source in the fitted band")
-    gain = abs(vth[0])
-    delay = max(-np.angle(vth[0]) / abs(s[0]), 1e-9)
-    ratio = min(abs(vth[-1]) / gain, 0.95)
-    tp = max(delay / (1 - ratio), 2e-9)
-    start = np.log([gain, ratio * tp, tp, 0.2 * delay])
-    logs, error = levenberg(lambda x: _relative(np.exp(x[0]) * source(s, *np.exp(x[1:])), vth), start)
-    return dict(zip(["la_tz", "la_tp", "la_delay"], np.exp(logs[1:]))), np.exp(logs[0]), error
+
+    # one fast pair and one slow pair, from a few starting corners
+    best = None
+    for tp1 in (10e-9, 30e-9, 60e-9):
+        for tp2 in (50e-9, 100e-9, 200e-9, 400e-9):
+            start = np.log([abs(vth[0]), 0.75 * tp1, tp1, 1.1 * tp2, tp2, 1e-9])
+            logs, error = levenberg(lambda x: _relative(np.exp(x[0]) * source(s, *np.exp(x[1:])), vth), start)
+            if best is None or error < best[1]:
+                best = (logs, error)
+    logs, error = best
+    names = ["la_tz1", "la_tp1", "la_tz2", "la_tp2", "la_delay"]
+    return dict(zip(names, np.exp(logs[1:]))), np.exp(logs[0]), error
 
 
 def fit_feedforward(frequency, current, band=(1e5, 30e6)):
@@ -103,7 +96,7 @@ def fit_feedforward(frequency, current, band=(1e5, 30e6)):
     return {"la_ff_g": float(np.real(g)), "la_ff_tau": float(np.real(tau))}, error
 
 
-def amplifier(ac, dc, worst=0.15):
+def amplifier(ac, dc, worst=0.05):
     """Amplifier parameters from its three ac runs (envelope, output current, switch node) and its dc sweep."""
     try:
         frequency = ac["frequency"]
@@ -130,8 +123,8 @@ def amplifier(ac, dc, worst=0.15):
     if bad:
         raise FitError("poor fit of the amplifier: " + ", ".join(f"{name} {100 * e:.0f}% rms" for name, e in bad.items()))
 
-    # The gain a decade below the envelope is a little under the dc gain, so the model takes the
-    # ac gain and an offset that makes it exact at dc in the middle of the envelope range.
+    # The ac gain at the lowest frequency can differ a little from the dc gain, so the model takes
+    # the ac gain and an offset that makes it exact at dc in the middle of the envelope range.
     gain, offset = np.polyfit(venv, vout, 1)
     middle = (venv[0] + venv[-1]) / 2
     p.update(la_gain=gain_ac, la_offset=offset + (gain - gain_ac) * middle, la_gain_dc=gain,

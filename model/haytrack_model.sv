@@ -115,11 +115,11 @@ endmodule
 
 
 // Linear amplifier with its divider, seen from VOUT as the closed loop.
-//   source     V_S = gain * LL(VENV(t - t_la)) + offset,  LL(s) = (1 + s tz) / (1 + s tp)
+//   source     V_S = gain * LL1(LL2(VENV(t - t_la))) + offset,  LLk(s) = (1 + s tzk) / (1 + s tpk)
 //   loop       dI_1/dt = (V_S - VOUT - R_1 I_1) / L_eq, within -slew_down .. slew_up
-//   damping    dI_2/dt = (V_S - VOUT - R_2 I_2) / L_2,  I_3 = (V_S - VOUT) / R_3
+//   damping    dI_k/dt = (V_S - VOUT - R_k I_k) / L_k for k = 2, 3,  I_G = (V_S - VOUT) / R_G
 //   ripple     dI_F/dt = (G_F (V_SW1 + V_SW2) - I_F) / tau_F   (feed-forward through RFF1, RFF2)
-//   I_LA = I_1 + I_2 + I_3 + I_F
+//   I_LA = I_1 + I_2 + I_3 + I_G + I_F
 // L_eq = 1 / (2 pi gm2 f_c) is the inductance of the loop above its dominant pole.
 module ht_linear_amplifier (
     input  logic tick,
@@ -129,29 +129,35 @@ module ht_linear_amplifier (
     output real  i_la
 );
 
-  real gain, offset, t_la, tz, tp;
-  real r1, l_eq, r2, l2, r3, g_ff, tau_ff, slew_up, slew_down, dt;
-  real lag, i1, i2, i_ff;
-  real venv_late, v_source, drive, di1;
+  real gain, offset, t_la, tz1, tp1, tz2, tp2;
+  real r1, l_eq, r2, l2, r3, l3, rg, g_ff, tau_ff, slew_up, slew_down, dt;
+  real lag1, lag2, i1, i2, i3, i_ff;
+  real venv_late, stage1, v_source, drive, di1;
 
   initial begin
     gain = ht_params::get("la_gain");
     offset = ht_params::get("la_offset");
     t_la = ht_params::get("la_delay");
-    tz = ht_params::get("la_tz");
-    tp = ht_params::get("la_tp");
+    tz1 = ht_params::get("la_tz1");
+    tp1 = ht_params::get("la_tp1");
+    tz2 = ht_params::get("la_tz2");
+    tp2 = ht_params::get("la_tp2");
     r1 = ht_params::get("la_r1");
     l_eq = ht_params::get("la_l1");
     r2 = ht_params::get("la_r2");
     l2 = ht_params::get("la_l2");
     r3 = ht_params::get("la_r3");
+    l3 = ht_params::get("la_l3");
+    rg = ht_params::get("la_rg");
     g_ff = ht_params::get("la_ff_g");
     tau_ff = ht_params::get("la_ff_tau");
     slew_up = ht_params::get("la_slew_up");
     slew_down = ht_params::get("la_slew_down");
     dt = ht_params::dt();
-    lag = ht_params::get("venv0");
+    lag1 = ht_params::get("venv0");
+    lag2 = lag1;
     i2 = 0.0;
+    i3 = 0.0;
     i_ff = 2.0 * g_ff * ht_params::get("vout0");
     i1 = ht_params::get("ila0") - i_ff;
   end
@@ -165,17 +171,20 @@ module ht_linear_amplifier (
       .q    (venv_late)
   );
 
-  assign v_source = gain * (tz / tp * venv_late + (1.0 - tz / tp) * lag) + offset;
+  assign stage1 = tz1 / tp1 * venv_late + (1.0 - tz1 / tp1) * lag1;
+  assign v_source = gain * (tz2 / tp2 * stage1 + (1.0 - tz2 / tp2) * lag2) + offset;
   assign drive = v_source - vout;
-  assign i_la = i1 + i2 + drive / r3 + i_ff;
+  assign i_la = i1 + i2 + i3 + drive / rg + i_ff;
 
   always @(posedge tick) begin
     di1 = (drive - r1 * i1) / l_eq;
     if (di1 > slew_up) di1 = slew_up;
     if (di1 < -slew_down) di1 = -slew_down;
-    lag <= lag + dt * (venv_late - lag) / tp;
+    lag1 <= lag1 + dt * (venv_late - lag1) / tp1;
+    lag2 <= lag2 + dt * (stage1 - lag2) / tp2;
     i1 <= i1 + dt * di1;
     i2 <= i2 + dt * (drive - r2 * i2) / l2;
+    i3 <= i3 + dt * (drive - r3 * i3) / l3;
     i_ff <= i_ff + dt * (g_ff * vsw_sum - i_ff) / tau_ff;
   end
 

@@ -173,7 +173,7 @@ class Fits(unittest.TestCase):
 
     def test_admittance_parameters_come_back(self):
         s = 2j * math.pi * self.FREQUENCY
-        known = dict(la_r1=0.1, la_l1=0.7e-6, la_r2=20.0, la_l2=0.2e-6, la_r3=80.0)
+        known = dict(la_r1=0.03, la_l1=1.0e-6, la_r2=18.0, la_l2=1.8e-6, la_r3=25.0, la_l3=0.15e-6, la_rg=110.0)
         fitted, error = fitting.fit_admittance(self.FREQUENCY, fitting.admittance(s, *known.values()))
         self.assertLess(error, 1e-3)
         for name, value in known.items():
@@ -181,9 +181,12 @@ class Fits(unittest.TestCase):
 
     def test_source_and_feedforward_come_back(self):
         s = 2j * math.pi * self.FREQUENCY
-        fitted, gain, _ = fitting.fit_source(self.FREQUENCY, 1.98 * fitting.source(s, 35e-9, 47e-9, 1.1e-9))
+        measured = 1.98 * fitting.source(s, 31e-9, 45e-9, 480e-9, 460e-9, 1.0e-9)
+        fitted, gain, error = fitting.fit_source(self.FREQUENCY, measured)
+        self.assertLess(error, 1e-3)
         self.assertAlmostEqual(gain, 1.98, delta=0.01)
-        self.assertAlmostEqual(fitted["la_tp"] - fitted["la_tz"], 12e-9, delta=0.5e-9)
+        delay = fitted["la_tp1"] - fitted["la_tz1"] + fitted["la_tp2"] - fitted["la_tz2"] + fitted["la_delay"]
+        self.assertAlmostEqual(delay, 14e-9 - 20e-9 + 1e-9, delta=0.5e-9)
         fitted, error = fitting.fit_feedforward(self.FREQUENCY, -6.5e-3 / (1 + s * 58e-9))
         self.assertAlmostEqual(fitted["la_ff_g"], -6.5e-3, delta=1e-5)
         self.assertAlmostEqual(fitted["la_ff_tau"], 58e-9, delta=0.5e-9)

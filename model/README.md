@@ -11,11 +11,11 @@ are simulated here.
 
 | module | part | equation |
 |---|---|---|
-| ht_linear_amplifier | la with fbdiv | V_S = gain LL(VENV(t - t_la)) + offset, LL(s) = (1 + s tz)/(1 + s tp) |
+| ht_linear_amplifier | la with fbdiv | V_S = gain LL1(LL2(VENV(t - t_la))) + offset, LLk(s) = (1 + s tzk)/(1 + s tpk) |
 | | loop branch | dI_1/dt = (V_S - VOUT - R_1 I_1)/L_eq, limited to -slew_down ... slew_up |
-| | damping branches | dI_2/dt = (V_S - VOUT - R_2 I_2)/L_2, I_3 = (V_S - VOUT)/R_3 |
+| | damping branches | dI_k/dt = (V_S - VOUT - R_k I_k)/L_k for k = 2, 3, and I_G = (V_S - VOUT)/R_G |
 | | ripple feed-forward | dI_F/dt = (G_F (V_SW1 + V_SW2) - I_F)/tau_F |
-| | output | I_LA = I_1 + I_2 + I_3 + I_F |
+| | output | I_LA = I_1 + I_2 + I_3 + I_G + I_F |
 | ht_replica_sensor | rsense | VISNS = V0 + (R_S/100) H(s) I_LA(t - t_rs), H(s) = (1 + s tz)/(1 + 2 zeta s/w0 + (s/w0)^2), clipped |
 | ht_window_comparator | wcmp | CM set above V_U, cleared below V_L, then delayed by its rise or fall delay |
 | ht_phase_comparator | mdcr and pcmp (LT) | dI_SNS/dt = (I_phase - I_SNS)/tau_md, LT = I_SNS2 - I_SNS1 > offset, delayed |
@@ -28,7 +28,9 @@ are simulated here.
 
 The closed loop of the amplifier is written as its Thevenin equivalent at the VOUT pin. Above the
 dominant pole the loop branch is the inductance L_eq = 1/(2 pi gm2 f_c). The damping branches give
-the resistive part that the output stage shows near and above the crossover. The feed-forward of
+the resistive part that the output stage shows near and above the crossover. The second lead-lag
+pair of the source holds the slow doublet of the loop, which lifts or lowers the gain by a few
+percent between 0.1 and 2 MHz. The feed-forward of
 the switch nodes into the gate of the output PMOS appears as a Norton current I_F in parallel with
 that impedance. At low frequency the loop branch absorbs I_F, as the loop does in the circuit. The
 current slew limit applies to the loop branch only, because the first stage saturates while the
@@ -43,8 +45,8 @@ fits them.
 | parameters | deck | how |
 |---|---|---|
 | ib | model/decks/bias.sp | reference current of the bias cell after a 10 us supply ramp, then given to every other deck |
-| la_gain, la_offset, la_tz, la_tp, la_delay | model/decks/la_ac.sp | closed-loop source V_S = V + I Z from an ac run driven at VENV, fitted from 0.1 to 10 MHz, and a dc sweep |
-| la_r1, la_l1, la_r2, la_l2, la_r3 | model/decks/la_ac.sp | output admittance from an ac current injected at VOUT, fitted from 0.1 to 30 MHz |
+| la_gain, la_offset, la_tz1, la_tp1, la_tz2, la_tp2, la_delay | model/decks/la_ac.sp | closed-loop source V_S = V + I Z from an ac run driven at VENV, fitted from 0.1 to 30 MHz, and a dc sweep |
+| la_r1, la_l1, la_r2, la_l2, la_r3, la_l3, la_rg | model/decks/la_ac.sp | output admittance from an ac current injected at VOUT, fitted from 0.1 to 60 MHz |
 | la_ff_g, la_ff_tau | model/decks/la_ac.sp | Norton current I + V/Z from an ac run driven at RFF1 |
 | rs_v0, rs_gain, rs_vmin, rs_vmax | model/decks/la_ac.sp | dc sweep of the amplifier output current |
 | rs_tz, rs_w0, rs_zeta, rs_delay | model/decks/la_ac.sp | VISNS over the injected current, fitted from 0.1 to 60 MHz |
