@@ -25,6 +25,16 @@ Thresholds moved on switching (wcmp bench, tt)
    currents shared one PMOS gate line with the comparators. The threshold current now has a
    decoupled line of its own and each threshold node carries 1 pF.
 
+Thresholds did not track rsense (wcmp bench, ss and ff)
+   The thresholds came from an undegenerated mirror into a string of another resistor width, so
+   they drifted against V0. They are now made by degenerated mirrors in 2.5 kohm units of the
+   width of R_S, with R_S's share of contact heads.
+
+Offset of the threshold comparators (wcmp bench, tt)
+   The comparators showed +18 and -16.6 mV of fixed offset, because the mirror output balanced
+   1.5 V above the latch's trip point. A second stage that copies the diode branch now drives a
+   NOR latch.
+
 Slow comparator (wcmp bench, tt)
    The first cut took 5 ns, because its first stage saturated and its Miller capacitance slowed
    the recovery. A diode-loaded pair with cross-coupled loads at 3/4 size, a 2x mirror output and
@@ -46,6 +56,18 @@ Gain loss at low output (mdcr bench, VOUT = 0.5 V)
 Output conductance (mdcr bench, ss)
    Mirrors of L = 1 um gave a low output resistance, worse at -30 C. L = 2 and 4 um devices with a
    shared output cascode replaced them.
+
+Zero-current level followed VOUT (mdcr_pair bench, tt)
+   In the full circuit the sensors read 0.1 to 1.76 V with no phase current. The capacitors that
+   compensate the two divide-by-two networks returned to mid, a 47 kohm node, so 10 pF of VOUT
+   coupling swung mid from -0.6 to 2.4 V and took the cascode bias with it. The mdcr bench held
+   VOUT at DC and never showed it. Each capacitor now returns to VDDH (1.4 pF) and VSS (8.6 pF)
+   in the ratio of mid.
+
+Low gain at the cold corner (mdcr bench, ss)
+   The cascode bias at 0.6 x VDDH left the output current sources 0.2 V at 4.5 V and -30 C, and
+   the gain fell to 3.7 V/A. The bias now comes from a PMOS diode matched to the cascode, 0.9 V
+   below VDDH, and the gain is 4.7 V/A.
 
 pcmp
 ----
