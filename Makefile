@@ -7,8 +7,9 @@ CORNER ?= tt
 all: build
 
 include rtl/alloc.mk
+include model/model.mk
 
-build: alloc-build
+build: alloc-build model-build
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
@@ -25,6 +26,10 @@ mdcr-pair: build
 # replica mismatch at the cold corner with more samples than the locked row
 mismatch:
 	signoff sim signoff/haytrack.toml replica --corner ss --samples 30 --at isrc=5m,vout=0.5
+
+plots:
+	python3 doc/plot.py track build/signoff/haytrack.sim.track/spec/track/tt/track.dat doc/track_tt.png
+	python3 doc/plot.py overlap build/signoff/haytrack.sim.overlap/spec/overlap/tt/overlap.dat doc/overlap_tt.png
 
 signoff: build
 	mkdir -p build

@@ -83,7 +83,7 @@ XM2 a2 gp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 ad=17.4 as=17.4 pd=120.5
 XM2c pd vcr a2 a2 sky130_fd_pr__nfet_g5v0d10v5 w=450 l=1.5 ad=130.5 as=130.5 pd=900.58 ps=900.58
 XMgc VSS vcn gp gp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCmp gp zp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XRzp zp REPP VSS sky130_fd_pr__res_high_po w=1 l=40
+XRzp zp REPP VSS sky130_fd_pr__res_high_po w=1 l=12
 * standing current into REPP, so the loop can raise REPP faster than the replica alone allows,
 * and its match taken out of the copy
 XMib1 c1 vbo si1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -101,7 +101,7 @@ XM4 b4 gn VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.
 XM4c nd vcp b4 b4 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMgcn VDDH vcp gn gn sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCmn gn zn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XRzn zn REPN VSS sky130_fd_pr__res_high_po w=1 l=30
+XRzn zn REPN VSS sky130_fd_pr__res_high_po w=1 l=38
 * standing current out of REPN, equal to the one into REPP, so the two cancel in VISNS
 XMsd c3 vbo si3 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRsd VDDH si3 VSS sky130_fd_pr__res_high_po w=2 l=153 m=2
