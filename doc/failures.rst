@@ -110,6 +110,21 @@ Feed-forward leaked the envelope (la_ff bench, tt)
    behind its 10 uH inductor, or floating on it when the stages are off. With 2 pF to VSS in their
    place the loop showed right-half-plane poles.
 
+Feed-forward saturated the input stage (track bench, tt)
+   The first full-circuit run missed the tracking row by far (629 mV). The OUT branch of the
+   ripple feed-forward (13 pF through 18 kohm into the mirror side of the fold) drew up to
+   130 uA while VOUT followed the 1 MHz envelope, against 60 uA in each folded branch, so the
+   mirror node swung from 0.6 to 4 V and the loop let go. The folded branches now carry 150 uA
+   and the feed-forward runs at a quarter of its weight, which brought the peak error of a run
+   to 2.4 us to 225 mV. Without any feed-forward the same run read 234 mV. The crossover at the
+   window current fell from about 20 to 12.6 MHz (pm bench, tt), since the fold's output
+   resistance halved.
+
+rsense loops railed under the supply ramp (full circuit, tt)
+   With the supplies ramping in 1 us, the PMOS-replica loop of rsense ended with REPP at VDDH and
+   VISNS near 0 V while the amplifier sourced 24 to 90 mA, so Cm never rose. The pm and replica
+   benches start from a DC operating point and never showed it.
+
 stage
 -----
 

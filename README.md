@@ -22,7 +22,35 @@ both phases conduct at once, so neither phase's duty cycle stops at 50%.
  bias (beta multiplier + start-up) --> every block              EN (VDDL) ---------->|
 ```
 
-RESULTS
+## Results
+
+The figures come from one whole `signoff run signoff/haytrack.toml` of this revision, on the
+schematic with estimated wire loads (no block is drawn yet). The datasheet, doc/datasheet.rst,
+has the conditions and the block figures.
+
+| row | limit | ss | tt | ff | status |
+|---|---|---|---|---|---|
+| track_tt, track: peak error, 1 MHz sine | 200 mV max | 297 mV | 260 mV | 216 mV | not met, pending |
+| efficiency, same run | 45% min | 74.1% | 69.4% | 62.3% | met |
+| quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 7.39 mA | | met |
+| quiescent_switching | 1 MHz min (tt) | | 6.5 MHz | | met |
+| overlap: both phases on at 3.2 V | 5% min | no figure | 34.7% | 21.1% | ss timed out |
+| duty_phase1, duty_phase2 | 50 to 95% | no figure | 66.2%, 68.5% | 58.1%, 63.1% | ss timed out |
+| phase_margin | 50 deg min | 74.7 deg | 79.4 deg | 79.7 deg | met |
+| replica_phase_margin | 45 deg min | 29.7 deg | | | not met, pending |
+| startup: reference after a 10 us ramp | 5 uA min | 10.1 uA | 11.3 uA | 16.0 uA | met |
+| replica_error | +-5% | | | worst +2.39% | met |
+| replica_mismatch, mean +- 3 sigma at tt | +-5% | | -19.2 to +20.3% | | not met, pending |
+| allocator_bench, allocator_reset | 0 | | 0, 0 | | met |
+| allocator slack, slow and fast, routed | 0 ns min | 0.201 ns worst | | | met |
+| model rows | | | | | not built, pending |
+
+The worst of each corner is given. signoff/pending lists every open row with its reason and
+best figure, and the parts not built yet: the drawn core and two of the planted faults.
+
+A full-circuit run (6 us) takes about 10 minutes a corner on one thread at tt (9 min 43 s for
+the track bench), over the 5 minutes planned, and the overlap run at ss took over 20 minutes.
+A whole signoff run took about 40 minutes on 8 cores.
 
 ## Pins
 
