@@ -112,21 +112,21 @@ Phase allocation
      - source
    * - both phases on
      - 3.2 V DC output, 50 ohm
-     - see below
+     - 49.7%
      - 34.7%
      - 21.1%
      - 5% min
      - overlap bench, schematic
    * - C1 duty
      - same run
-     - see below
+     - 75.6%
      - 66.2%
      - 58.1%
      - 50 to 95%
      - overlap bench, schematic
    * - C2 duty
      - same run
-     - see below
+     - 74.2%
      - 68.5%
      - 63.1%
      - 50 to 95%
@@ -160,8 +160,9 @@ Phase allocation
      - 0
      - flow bench
 
-The overlap run at ss did not finish within the 20 minutes the configuration then allowed, so
-that corner has no figure yet. The configuration now allows 45 minutes.
+The overlap run at ss did not finish within the 20 minutes that the whole run then allowed, so
+its figures come from `signoff sim signoff/haytrack.toml overlap --corner ss` of the same
+revision. The configuration now allows 45 minutes.
 
 .. image:: overlap_tt.png
 

@@ -34,8 +34,8 @@ has the conditions and the block figures.
 | efficiency, same run | 45% min | 74.1% | 69.4% | 62.3% | met |
 | quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 7.39 mA | | met |
 | quiescent_switching | 1 MHz min (tt) | | 6.5 MHz | | met |
-| overlap: both phases on at 3.2 V | 5% min | no figure | 34.7% | 21.1% | ss timed out |
-| duty_phase1, duty_phase2 | 50 to 95% | no figure | 66.2%, 68.5% | 58.1%, 63.1% | ss timed out |
+| overlap: both phases on at 3.2 V | 5% min | 49.7% | 34.7% | 21.1% | met |
+| duty_phase1, duty_phase2 | 50 to 95% | 75.6%, 74.2% | 66.2%, 68.5% | 58.1%, 63.1% | met |
 | phase_margin | 50 deg min | 74.7 deg | 79.4 deg | 79.7 deg | met |
 | replica_phase_margin | 45 deg min | 29.7 deg | | | not met, pending |
 | startup: reference after a 10 us ramp | 5 uA min | 10.1 uA | 11.3 uA | 16.0 uA | met |
@@ -48,9 +48,12 @@ has the conditions and the block figures.
 The worst of each corner is given. signoff/pending lists every open row with its reason and
 best figure, and the parts not built yet: the drawn core and two of the planted faults.
 
-A full-circuit run (6 us) takes about 10 minutes a corner on one thread at tt (9 min 43 s for
-the track bench), over the 5 minutes planned, and the overlap run at ss took over 20 minutes.
-A whole signoff run took about 40 minutes on 8 cores.
+The overlap figures at ss come from `signoff sim signoff/haytrack.toml overlap --corner ss`,
+because that run did not finish within the 20 minutes that the whole run then allowed (it now
+allows 45). A full-circuit run of 6 us takes 9 min 43 s on one thread at tt (track bench), over
+the 5 minutes planned. The overlap run at ss takes 13 min 54 s alone and over 20 minutes while
+the whole run loads every core. The whole signoff run took 25 minutes on 8 cores with that run
+cut off at 20 minutes. Long sweeps are make targets, recorded in doc/sweeps.rst.
 
 ## Pins
 
