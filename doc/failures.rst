@@ -122,8 +122,26 @@ Feed-forward saturated the input stage (track bench, tt)
 
 rsense loops railed under the supply ramp (full circuit, tt)
    With the supplies ramping in 1 us, the PMOS-replica loop of rsense ended with REPP at VDDH and
-   VISNS near 0 V while the amplifier sourced 24 to 90 mA, so Cm never rose. The pm and replica
-   benches start from a DC operating point and never showed it.
+   VISNS near 0 V while the amplifier sourced 24 to 90 mA, so Cm never rose. Large gates on 6 to
+   12 uA bias branches settled 1 to 3 us late (about 10 pF on the offset mirror, 2 pF on the
+   cascode gates), and the cascode gate of the replica sinks reached only 0.6 V at EN. The pm and
+   replica benches start from a DC operating point and never showed it. The bias devices are
+   smaller, that gate is driven by a source follower, and clamps limit how far the loops wind up.
+   The rsense_ramp bench (bias, la, fbdiv and rsense with the ramp and the sine) shows it in 7 s.
+
+rsense loops lost VOUT while tracking (rsense_ramp bench, tt)
+   The 6 pF and 2 pF Miller capacitors of the drain loops needed 60 and 20 uA from amplifiers of
+   6 to 12 uA, and REPP could rise only at the replica current while the amplifier sank. The
+   loops now have 1 pF with nulling resistors of about 4 and 10 kohm, and 24 uA stands in REPP
+   and REPN. These currents pass through the copies and cancel in VISNS. Nulling resistors above
+   about 5 kohm oscillate at low replica current at ss, and below about 3 kohm the margin at
+   80 mA and ff falls under 46 degrees.
+
+Ratio error at ff (replica bench)
+   The cascode gates at VDDH - 2.6 V put a mirror cascode in triode, so the two mirror devices saw
+   different drain voltages (+1.6% at 5 mA). They sit at VDDH - 2.1 V now. Drain feedback in the
+   replica sinks at L = 1 um gave +4.8% at 80 mA and 0.5 V, and 450/1.5 um sinks brought it to
+   2.4%.
 
 stage
 -----
