@@ -36,7 +36,7 @@ signoff: build
 	@echo "signoff/pending:"; cat signoff/pending
 	@set -o pipefail; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \
-	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)$$' || exit 1; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -qE '^SIGNOFF (PASS|OPEN) ' || exit 1; \
 	done
 
 test: unit signoff

@@ -35,21 +35,21 @@ Tracking and efficiency
      - 1 MHz sine, 0.25 to 1.8 V
      - 297 mV
      - 260 mV
-     - 216 mV
+     - 218 mV
      - 200 mV max
      - track bench, schematic (not met)
    * - efficiency
      - same run
-     - 74.1%
-     - 69.4%
+     - 74.0%
+     - 69.5%
      - 62.3%
      - 45% min
      - track bench, schematic
    * - ripple at VOUT
      - same run, left after the envelope's first five harmonics
-     - 127 mV
+     - 129 mV
      - 124 mV
-     - 83 mV
+     - 82 mV
      - 40 mV budget
      - track bench, schematic
    * - aggregate switching frequency
@@ -61,9 +61,9 @@ Tracking and efficiency
      - track bench, schematic
    * - amplifier peak current
      - same run
-     - 20.2 mA
-     - 13.2 mA
-     - 12.8 mA
+     - 20.4 mA
+     - 13.1 mA
+     - 13.1 mA
      -
      - track bench, schematic
    * - phase ripple returned by the amplifier
@@ -90,7 +90,7 @@ Tracking and efficiency
    * - amplifier mean current, quiescent
      - same run
      -
-     - 0.87 mA
+     - 0.88 mA
      -
      -
      - quiescent bench, schematic
@@ -113,21 +113,21 @@ Phase allocation
    * - both phases on
      - 3.2 V DC output, 50 ohm
      - 49.7%
-     - 34.7%
-     - 21.1%
+     - 34.9%
+     - 21.6%
      - 5% min
      - overlap bench, schematic
    * - C1 duty
      - same run
-     - 75.6%
-     - 66.2%
-     - 58.1%
+     - 75.4%
+     - 65.7%
+     - 58.4%
      - 50 to 95%
      - overlap bench, schematic
    * - C2 duty
      - same run
-     - 74.2%
-     - 68.5%
+     - 74.3%
+     - 69.3%
      - 63.1%
      - 50 to 95%
      - overlap bench, schematic
@@ -159,10 +159,6 @@ Phase allocation
      -
      - 0
      - flow bench
-
-The overlap run at ss did not finish within the 20 minutes that the whole run then allowed, so
-its figures come from `signoff sim signoff/haytrack.toml overlap --corner ss` of the same
-revision. The configuration now allows 45 minutes.
 
 .. image:: overlap_tt.png
 
@@ -204,10 +200,10 @@ Stability, start-up and sensing
      - pm bench, schematic
    * - replica loop phase margin
      - isrc 5 and 80 mA, three output levels
-     - 29.7 deg
-     - ss, 5 mA, 2.05 V
+     - 50.0 deg
+     - ff, 80 mA, 2.05 V
      - 45 deg min
-     - replica_pm bench, schematic (not met)
+     - replica_pm bench, schematic
    * - bias reference 10 us after a 10 us ramp
      -
      - 10.1 uA
@@ -222,8 +218,8 @@ Stability, start-up and sensing
      - replica bench, schematic
    * - replica ratio error, mean +- 3 sigma
      - 10 mismatch samples at tt
-     - +20.3%
-     - 5 mA, 0.5 V (least -19.2%)
+     - -19.1%
+     - 5 mA, 0.5 V (greatest +18.9%)
      - +-5%
      - replica bench, schematic (not met)
 

@@ -24,7 +24,7 @@ the run that shows the fix and, where that run exists, its figure.
        at each rising edge). C1 and C2 are decoded from the levels of Cm, DUTY and EN.
      - Allocator bench cases with Cm held high across the release of EN (DUTY low and high):
        0 failures in 3910 checks. Overlap and track benches with EN at 1 us: both phases on
-       34.7% of the time at tt and 21.1% at ff.
+       34.9% of the time at tt and 21.6% at ff.
    * - 2
      - Track bench near VDDH/2. One phase cannot follow the load above about 2 V, Cm stays high,
        and a DUTY sampled only at Cm edges leaves the summed current falling. Hand integration
@@ -33,8 +33,8 @@ the run that shows the fix and, where that run exists, its figure.
      - DUTY acts on the decode between edges. Its threshold moves with CMH, so the summed
        current moves the way Cm asks in every state.
      - Allocator bench cases with DUTY toggled under a held Cm (in the 3910 checks above). pcmp
-       bench of the threshold shift. la_peak_ma of the track bench: 20.2 mA at ss, 13.2 mA at tt,
-       12.8 mA at ff. A slow envelope ramp through VDDH/2 (make ramp), not run yet.
+       bench of the threshold shift. la_peak_ma of the track bench: 20.4 mA at ss, 13.1 mA at tt,
+       13.1 mA at ff. A slow envelope ramp through VDDH/2 (make ramp), not run yet.
    * - 3
      - Track bench near 2 V. The amplifier's closed-loop output impedance is inductive above its
        dominant pole, about 0.27 uH at the window current, and steps VOUT by that inductance times
@@ -43,7 +43,7 @@ the run that shows the fix and, where that run exists, its figure.
      - 10 uH phases, a crossover of 20 MHz or more with about 3 mA standing in the output stage,
        and a feed-forward of the summed phase ripple into the output stage that cancels at least
        60% of it. The budget line is 40 mV.
-     - ripple_mv of the track bench: 127 mV at ss, 124 mV at tt, 83 mV at ff, over the 40 mV
+     - ripple_mv of the track bench: 129 mV at ss, 124 mV at tt, 82 mV at ff, over the 40 mV
        line (open). ripple_returned_pct: 88 to 93%. zout_8mhz_ohm of the pm bench: 9.2 to
        16.7 ohm. The feed-forward runs at a quarter weight (doc/failures.rst).
    * - 4
@@ -62,7 +62,7 @@ the run that shows the fix and, where that run exists, its figure.
      - serious
      - Net replica sensing lets the window straddle zero (about -3.5 to +0.5 mA). The budget
        carries the amplifier's mean sourced current.
-     - quiescent bench at tt: iq_ma 7.39 mA with la_mean_ma 0.87 mA.
+     - quiescent bench at tt: iq_ma 7.39 mA with la_mean_ma 0.88 mA.
    * - 6
      - Replica bench at 5 mA. A PMOS replica alone also reads the output stage's standing
        current and the divider current, +6.1 to +6.7% before mismatch.
@@ -75,7 +75,7 @@ the run that shows the fix and, where that run exists, its figure.
      - Replica mismatch at ss, -30 C, 5 mA. The plan's 4.96% at tt becomes 5.3 to 5.7%.
      - serious
      - Output PMOS of 2600/1.6 um with a 26/1.6 um replica, 3.8% at ss in the budget.
-     - replica_mismatch at tt: -19.2 to +20.3% at 5 mA, not met and pending. The 30-sample run
+     - replica_mismatch at tt: -19.1 to +18.9% at 5 mA, not met and pending. The 30-sample run
        at ss (make mismatch) has not been run.
    * - 8
      - DC output of 2.38 V into 50 ohm at tt, just below a DUTY threshold of VDDH/2 - 0.1 V.

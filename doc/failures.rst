@@ -172,6 +172,23 @@ Icarus and enums
    Icarus rejects an enum assigned from a conditional without a cast, so the phase encoding is
    two localparams.
 
+model
+-----
+
+Amplifier beyond the model's reach (model bench, tt)
+   With the amplifier before its folded branches were made faster, the transistor run read
+   597 mV and the model 262 mV. Replaying that run's envelope, switch nodes and inductor currents
+   into the amplifier alone gave 594 mV, so the gap was the amplifier's large-signal limit, which
+   the model leaves out (model/README.md). After the change a replay read 248 mV against 260 mV.
+
+Single-pole amplifier fits (model bench, tt)
+   One lead-lag source with one damping branch missed the loop's slow doublet. The model uses two
+   lead-lag pairs and three RL branches with a conductance, which fit within 2 to 4%.
+
+Feed-forward fit at ss (model bench)
+   The fit missed by 30% rms, because the feed-forward pole sits near 0.3 MHz at ss against
+   1.4 MHz at tt. It is now fitted from the low-frequency level and the -3 dB corner.
+
 Benches
 -------
 

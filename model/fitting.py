@@ -83,17 +83,18 @@ def fit_source(frequency, vth, band=(1e5, 30e6)):
 
 
 def fit_feedforward(frequency, current, band=(1e5, 30e6)):
-    """Norton current per volt of switch node: G / (1 + s tau), linear in G and tau."""
+    """Norton current per volt of switch node, G / (1 + s tau), from its low-frequency level and corner."""
     inside = (frequency >= band[0]) & (frequency <= band[1])
     s, current = 2j * np.pi * frequency[inside], current[inside]
-    basis = np.stack([np.ones_like(s), -s * current], axis=1) / np.abs(current)[:, None]
-    matrix = np.concatenate([basis.real, basis.imag])
-    target = np.concatenate([(current / np.abs(current)).real, (current / np.abs(current)).imag])
-    (g, tau), *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    if tau <= 0:
-        raise FitError("the feed-forward transfer has no single-pole fit")
-    error = np.sqrt(np.mean(np.abs(_relative(g / (1 + s * tau), current)) ** 2))
-    return {"la_ff_g": float(np.real(g)), "la_ff_tau": float(np.real(tau))}, error
+    if inside.sum() < 8:
+        raise FitError("too few points of the feed-forward transfer in the fitted band")
+    sign = np.sign(current[0].real) or -1.0
+    level = abs(current[0])
+    below = np.nonzero(np.abs(current) < level / np.sqrt(2))[0]
+    corner = frequency[inside][below[0]] if below.size else frequency[inside][-1]
+    start = np.log([level, 1 / (2 * np.pi * corner)])
+    logs, error = levenberg(lambda x: _relative(sign * np.exp(x[0]) / (1 + s * np.exp(x[1])), current), start)
+    return {"la_ff_g": float(sign * np.exp(logs[0])), "la_ff_tau": float(np.exp(logs[1]))}, error
 
 
 def amplifier(ac, dc, worst=0.05):

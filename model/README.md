@@ -47,7 +47,7 @@ fits them.
 | ib | model/decks/bias.sp | reference current of the bias cell after a 10 us supply ramp, then given to every other deck |
 | la_gain, la_offset, la_tz1, la_tp1, la_tz2, la_tp2, la_delay | model/decks/la_ac.sp | closed-loop source V_S = V + I Z from an ac run driven at VENV, fitted from 0.1 to 30 MHz, and a dc sweep |
 | la_r1, la_l1, la_r2, la_l2, la_r3, la_l3, la_rg | model/decks/la_ac.sp | output admittance from an ac current injected at VOUT, fitted from 0.1 to 60 MHz |
-| la_ff_g, la_ff_tau | model/decks/la_ac.sp | Norton current I + V/Z from an ac run driven at RFF1 |
+| la_ff_g, la_ff_tau | model/decks/la_ac.sp | Norton current I + V/Z from an ac run driven at RFF1, fitted from 0.1 to 30 MHz |
 | rs_v0, rs_gain, rs_vmin, rs_vmax | model/decks/la_ac.sp | dc sweep of the amplifier output current |
 | rs_tz, rs_w0, rs_zeta, rs_delay | model/decks/la_ac.sp | VISNS over the injected current, fitted from 0.1 to 60 MHz |
 | la_slew_up, la_slew_down | model/decks/la_slew.sp | slope of the output current from 5 to 25 mA when the loop asks for far more |
@@ -87,8 +87,11 @@ from zero to its peak onto 0.25 to 1.8 V. EN rises at 1 us, and the first 3 us a
 
 ## Limits of the model
 
-The amplifier is linear about its window current, apart from the slew limit. Its output
-impedance at tens of milliamperes, where gm2 is larger, is not modelled. VDDH is ideal, the body
+The amplifier is linear about its window current, apart from the slew limit, which is measured
+with the output held still. In the circuit the moving output and the feed-forward draw on the
+same first-stage current, so while one phase stays on through a rising envelope the amplifier
+can follow more slowly than the model. Its output impedance at tens of milliamperes, where gm2
+is larger, is not modelled either. VDDH is ideal, the body
 diodes have a fixed 0.7 V, and the switch nodes change level within one step. Delays are whole
 steps of 50 ps.
 
