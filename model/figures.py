@@ -1,34 +1,13 @@
 """Figures of the model row, from the model's and the transistors' waveforms."""
 import os
+import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from measure import MeasureError, load  # noqa: E402,F401
+
 GAIN = 2.0
-
-
-class MeasureError(Exception):
-    pass
-
-
-def load(path):
-    """A table with vector names on its first line, as wrdata and the model write it, as {name: column}."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such waveform file")
-    with open(path) as handle:
-        names = handle.readline().split()
-        if len(names) < 2:
-            raise MeasureError(f"{path}: no vector names in the first line")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: unreadable line ({error})")
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns under {len(names)} names")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: a value is not finite")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: time runs backwards")
-    return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 
 def window(waves, start, stop, step, names):
