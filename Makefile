@@ -33,6 +33,7 @@ plots:
 
 signoff: build
 	mkdir -p build
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@echo "signoff/pending:"; cat signoff/pending
 	@set -o pipefail; for config in $(CONFIGS); do \
 	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log || exit 1; \

@@ -62,15 +62,20 @@ def peak_abs(values):
     return float(np.max(np.abs(values)))
 
 
-def harmonic_residue(grid, values, frequency=ENVELOPE_HZ, harmonics=ENVELOPE_HARMONICS):
-    """What is left of a signal after a least-squares fit of DC and the envelope's harmonics."""
+def harmonic_fit(grid, values, frequency=ENVELOPE_HZ, harmonics=ENVELOPE_HARMONICS):
+    """Least-squares fit of DC and the envelope's harmonics, and its coefficients (DC, then sin and cos)."""
     columns = [np.ones_like(grid)]
     for order in range(1, harmonics + 1):
         phase = 2 * math.pi * order * frequency * grid
         columns += [np.sin(phase), np.cos(phase)]
     basis = np.stack(columns, axis=1)
     coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return values - basis @ coefficients
+    return basis @ coefficients, coefficients
+
+
+def harmonic_residue(grid, values, frequency=ENVELOPE_HZ, harmonics=ENVELOPE_HARMONICS):
+    """What is left of a signal after a least-squares fit of DC and the envelope's harmonics."""
+    return values - harmonic_fit(grid, values, frequency, harmonics)[0]
 
 
 def high_fraction(values, threshold):
@@ -121,6 +126,8 @@ def track_figures(waves):
     if np.sqrt(np.mean(phase_ripple ** 2)) < 1e-5:
         raise MeasureError("the phase currents carry no ripple, so the phases did not switch")
     returned = -float(np.dot(la_ripple, phase_ripple) / np.dot(phase_ripple, phase_ripple))
+    envelope_error, coefficients = harmonic_fit(grid, error)
+    first, second = vector(w, "i(vl1)"), vector(w, "i(vl2)")
     return {
         "error_peak_mv": 1e3 * peak_abs(error),
         "efficiency_pct": 100 * power_load / power_in,
@@ -129,6 +136,11 @@ def track_figures(waves):
         "la_peak_ma": 1e3 * peak_abs(vector(w, "i(vla)")),
         "ripple_returned_pct": 100 * returned,
         "load_mw": 1e3 * power_load,
+        "lag_mv": 1e3 * float(np.hypot(coefficients[1], coefficients[2])),
+        "offset_mv": 1e3 * float(coefficients[0]),
+        "envelope_error_mv": 1e3 * peak_abs(envelope_error),
+        "phase_gap_peak_ma": 1e3 * peak_abs(first - second),
+        "phase_min_ma": 1e3 * float(min(np.min(first), np.min(second))),
     }
 
 

@@ -86,6 +86,23 @@ class Track(unittest.TestCase):
         self.assertAlmostEqual(figures["ripple_mv"], 30, delta=1.5)
         self.assertAlmostEqual(figures["error_peak_mv"], 30, delta=1.5)
 
+    def test_lag_is_the_error_fundamental(self):
+        lagging = lambda t: 2 * (1.025 + 0.775 * np.sin(2 * math.pi * 1e6 * (t - 15e-9))) + 0.010
+        figures = measure.track_figures(run(**{"v(vout)": lagging}))
+        # 1.55 V x 2 pi x 1 MHz x 15 ns, and the 10 mV offset apart from it
+        self.assertAlmostEqual(figures["lag_mv"], 146, delta=2)
+        self.assertAlmostEqual(figures["offset_mv"], 10, delta=0.5)
+        self.assertAlmostEqual(figures["envelope_error_mv"], 156, delta=2)
+        self.assertAlmostEqual(figures["ripple_mv"], 0, delta=1)
+
+    def test_phase_gap_and_negative_current_in_either_phase(self):
+        high = lambda t: 0.06 + 0.02 * np.sin(2 * math.pi * 7e6 * t)
+        low = lambda t: -0.016 - 0.01 * np.sin(2 * math.pi * 7e6 * t)
+        for first, second in ((high, low), (low, high)):
+            figures = measure.track_figures(run(**{"i(vl1)": first, "i(vl2)": second}))
+            self.assertAlmostEqual(figures["phase_gap_peak_ma"], 106, delta=1)
+            self.assertAlmostEqual(figures["phase_min_ma"], -26, delta=0.5)
+
     def test_still_phases_fail(self):
         with self.assertRaises(measure.MeasureError):
             measure.track_figures(run(**{"i(vl1)": lambda t: np.full_like(t, 0.05)}))
