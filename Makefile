@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build unit test track quiescent overlap dcstep ramp mismatch mdcr-pair plots signoff clean
+.PHONY: all build unit test track quiescent overlap dcstep ramp mismatch plots signoff clean
 
 all: build
 
@@ -20,12 +20,9 @@ track quiescent overlap: build
 dcstep ramp: build
 	signoff sim benches/sweeps.toml $@ --corner $(CORNER)
 
-mdcr-pair: build
-	signoff sim benches/sweeps.toml mdcr_pair --corner $(CORNER)
-
 # replica mismatch at the cold corner with more samples than the locked row
 mismatch:
-	signoff sim signoff/haytrack.toml replica --corner ss --samples 30 --at isrc=5m,vout=0.5
+	signoff sim signoff/haytrack.toml replica --corner ss --samples 30 --at isrc=5m --at vout=0.5
 
 plots:
 	python3 doc/plot.py track build/signoff/haytrack.sim.track/spec/track/tt/track.dat doc/track_tt.png

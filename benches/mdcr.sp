@@ -1,12 +1,20 @@
 phase current sensor gain, delay and tracking
 
-.param ib=12u
 .param vout=0.5
 .param dstart={max(0.02, (vout - 0.6) / vdd)} dstop={min(0.97, (vout + 1.2) / vdd)}
 .param fsw=5meg
 
 vvddh vddh 0 {vdd}
-iib vddh ib {ib}
+
+* bias cell on its own supply, so iq is the sensor alone
+* other consumers: their input devices
+vbias vddh_bias 0 {vdd}
+xbias vddh_bias 0 iref ib_la ib_rs ib_wc ib ib_md2 ib_pc bias
+xnla ib_la ib_la 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnrs ib_rs ib_rs 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnwc ib_wc ib_wc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnmd2 ib_md2 ib_md2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpc ib_pc ib_pc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * switch node: pwm with a slowly rising duty, 1 ns edges, 2 ohm source
 vtri tri 0 pulse(0 1 0 {0.5/fsw-1p} {0.5/fsw-1p} 2p {1/fsw})
@@ -17,8 +25,9 @@ vac swd sw dc 0 ac 1
 vmeter sw swl 0
 xl swl vout phase_inductor
 
-* output held by a bench source, with the pa load
-vvout vout 0 {vout}
+* output held through the amplifier output impedance, with the pa load
+vvout voutsrc 0 {vout}
+rvout voutsrc vout 1
 xload vout 0 pa_load
 
 xdut sw vout isns vddh 0 ib mdcr

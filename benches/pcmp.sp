@@ -1,10 +1,17 @@
 phase and duty comparator thresholds, offset and delays
 
-.param ib=12u
-
 vvddh vddh 0 {vdd}
 vvddl vddl 0 {vddl}
-iib vddh ib {ib}
+
+* bias cell on its own supply, so iq is the comparators alone
+* other consumers: their input devices
+vbias vddh_bias 0 {vdd}
+xbias vddh_bias 0 iref ib_la ib_rs ib_wc ib_md1 ib_md2 ib bias
+xnla ib_la ib_la 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnrs ib_rs ib_rs 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnwc ib_wc ib_wc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnmd1 ib_md1 ib_md1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnmd2 ib_md2 ib_md2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vout through the amplifier output impedance: slow ramps with cmh high, then low, then held between the thresholds
 vvout voutsrc 0 pwl(0 {0.36*vdd} 0.5u {0.36*vdd} 5.5u {0.58*vdd} 6u {0.58*vdd} 6.5u {0.36*vdd} 7u {0.36*vdd} 12u {0.58*vdd} 12.5u {0.58*vdd} 13u {0.47*vdd} 20u {0.47*vdd})

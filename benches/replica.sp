@@ -2,16 +2,23 @@ replica: ratio of the net replica current in R_S to the amplifier output current
 .include benches/board.spice
 
 Vdd VDDH 0 {vdd}
-Ibla VDDH ibla 12u
-Ibrs VDDH ibrs 12u
+
+* bias cell, with the input device of each other consumer on its outputs
+xbias VDDH 0 iref ibla ibrs ibwc ibmd1 ibmd2 ibpc bias
+xnwc ibwc ibwc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xnmd1 ibmd1 ibmd1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnmd2 ibmd2 ibmd2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnpc ibpc ibpc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 Venv env 0 {vout/2}
 Rs env inp 50
-xla inp fb outla repp repn rff1 rff2 VDDH 0 ibla la
+xla inp fb outla repp_la repn_la rff1 rff2 VDDH 0 ibla la
 Vmeas outla out 0
+Vrepp repp_la repp 0
+Vrepn repn repn_la 0
 xdiv out fb 0 fbdiv
 xrs repp repp repn repn out visns VDDH 0 ibrs rsense
-Cvis visns 0 0.3p  ; window comparator input
+Cvis visns 0 0.3p $ window comparator input
 * stages off, as when the amplifier carries the load: the switch nodes float on the inductors
 xl1 rff1 out phase_inductor
 Csw1 rff1 0 2p
@@ -21,12 +28,20 @@ Isrc out 0 {isrc}
 
 .control
 op
-* The grounded segment of R_S carries the whole sense current, clip included. The offset is
-* taken as designed (25 x IB), so its mismatch counts as error.
+
+* The grounded segment of R_S carries the whole sense current, clip included. The offset is the
+* current that this sample's own offset branch delivers, so its spread is not counted as ratio error.
 let irs = @r.xrs.xrsb.rbody[i]
+let ioff = @m.xrs.xmr3.msky130_fd_pr__pfet_g5v0d10v5[id]
 let ila = i(vmeas)
-let inet = irs - 25*12e-6
-let err = 100*(100*inet/ila - 1)
+let err = 100*(100*(irs - ioff)/ila - 1)
 echo "ratio_error_pct = $&err"
+
+* the same ratio taken at the replica pins, before rsense
+let irep = i(vrepp) - i(vrepn)
+let laerr = 100*(100*irep/ila - 1)
+let ioffua = 1e6*ioff
+echo "replica_only_error_pct = $&laerr"
+echo "offset_ua = $&ioffua"
 .endc
 .end

@@ -33,8 +33,8 @@ xpcr casc casc csrc VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4.5 l=1 ad=1.305 as=1.30
 xrcs VDDH csrc VSS sky130_fd_pr__res_high_po_0p35 l=74.27 $ 75 kohm, 0.9 V for the vov of xpoff and xpm2o
 
 * degenerated input pair
-xps1 s1 pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 48 uA, covers the 0.6 A end
-xps2 s2 pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xps1 s1 pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 48 uA, covers the 0.6 A end
+xps2 s2 pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp1 d1 cx s1 s1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58 $ wide for gm against xrdeg, own well
 xp2 d2 ref s2 s2 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 ad=29 as=29 pd=200.58 ps=200.58
 xrdeg s1 s2 VSS sky130_fd_pr__res_high_po_0p35 l=5.72 $ 6.7 kohm, gain = 2 xrload / xrdeg
@@ -48,10 +48,16 @@ xpm2 m2 m2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64
 xpm2o top m2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * output level
-xpoff top pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 36 uA sets 1.8 V at zero current
+xpoff top pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=12 l=4 m=2 mult=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 36 uA sets 1.8 V at zero current
 * The output sources share one cascode. Without it their drain conductance at -30 C cost a tenth of the gain.
 xpcas ISNS casc top VDDH sky130_fd_pr__pfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ short, small drain load on ISNS
 xccasc VDDH casc sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 xrload ISNS VSS VSS sky130_fd_pr__res_high_po_0p35 l=51.19 $ 52 kohm, 30 MHz into the pcmp input and its wire
 
+cw_cx cx VSS 0.03p $ wire load estimate
+cw_ref ref VSS 0.03p $ wire load estimate
+cw_mid mid VSS 0.04p $ wire load estimate
+cw_pbias pbias VSS 0.02p $ wire load estimate
+cw_casc casc VSS 0.02p $ wire load estimate
+cw_top top VSS 0.02p $ wire load estimate
 .ends mdcr

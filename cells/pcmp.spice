@@ -25,10 +25,10 @@ xnselhi taphi cmh_n thresh VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as
 xpselhi taphi CMH thresh VDDH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * phase current comparator
-xltpt lttp pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 48 uA tail
+xltpt lttp pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 48 uA tail
 xltp1 lta ISNS2 lttp lttp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ pmos pair for inputs up to 3.4 V
 xltp2 ltb ISNS1 lttp lttp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xltnt lttn IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 48 uA tail
+xltnt lttn IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 48 uA tail
 xltn1 lte ISNS2 lttn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ nmos pair for inputs above 1.3 V
 xltn2 ltf ISNS1 lttn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xltpe lte lte VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ folds the nmos pair onto a and b
@@ -47,10 +47,10 @@ xltpout LT ltob VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74
 xltnout LT ltob VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * duty comparator
-xdtpt dttp pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdtpt dttp pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdtp1 dta half dttp dttp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdtp2 dtb thresh dttp dttp sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdtnt dttn IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdtnt dttn IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdtn1 dte half dttn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdtn2 dtf thresh dttn VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xdtpe dte dte VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -68,4 +68,9 @@ xdtninv dtob dto VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 
 xdtpout DUTY dtob VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xdtnout DUTY dtob VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+cw_half half VSS 0.03p $ wire load estimate
+cw_taphi taphi VSS 0.02p $ wire load estimate
+cw_taplo taplo VSS 0.02p $ wire load estimate
+cw_thresh thresh VSS 0.02p $ wire load estimate
+cw_pbias pbias VSS 0.03p $ wire load estimate
 .ends pcmp

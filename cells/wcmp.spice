@@ -26,9 +26,9 @@ xrt st VSS VSS sky130_fd_pr__res_high_po w=2 l=153
 xptc tref vcq ot ot sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ holds the drain of xpt where xpto sits
 xpt ot tref spt VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ 512 um2, degenerated so the ratio rests on the resistors
 xrpt VDDH spt VSS sky130_fd_pr__res_high_po w=2 l=153 $ 25 kohm
-xpto oo tref spo VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 m=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
+xpto oo tref spo VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 m=2 mult=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
 xrpo VDDH spo VSS sky130_fd_pr__res_high_po w=2 l=153 m=2 $ two units of xrpt, so width bias cancels
-xptoc upper vcq oo oo sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xptoc upper vcq oo oo sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 m=2 mult=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xcpt VDDH tref sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
 * thresholds
@@ -65,7 +65,7 @@ xcupper upper VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback
 xclower lower VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback
 
 * upper comparator
-xput tailu pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 72 uA tail
+xput tailu pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 72 uA tail
 xpu1 d1u VISNS tailu tailu sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short for speed, 5 mV sigma
 xpu2 d2u upper tailu tailu sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnu1 d1u d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode loads keep the swing small
@@ -82,7 +82,7 @@ xpu5 set set_n VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 
 xnu7 set d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xnu3
 
 * lower comparator
-xplt taill pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 72 uA tail
+xplt taill pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 72 uA tail
 xpl1 d1l lower taill taill sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the upper comparator
 xpl2 d2l VISNS taill taill sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnl1 d1l d1l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -112,4 +112,12 @@ xncmh CMH latch_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xpcm CM latch_n VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ down shift, wide for 1.62 V of drive
 xncm CM latch_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+cw_upper upper VSS 0.04p $ wire load estimate
+cw_lower lower VSS 0.04p $ wire load estimate
+cw_pbias pbias VSS 0.03p $ wire load estimate
+cw_tref tref VSS 0.02p $ wire load estimate
+cw_vcq vcq VSS 0.02p $ wire load estimate
+cw_set set VSS 0.02p $ wire load estimate
+cw_reset reset VSS 0.02p $ wire load estimate
+cw_latch_n latch_n VSS 0.02p $ wire load estimate
 .ends wcmp
