@@ -8,8 +8,9 @@ all: build
 
 include rtl/alloc.mk
 include model/model.mk
+include layout/layout.mk
 
-build: alloc-build model-build
+build: alloc-build model-build layout
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
