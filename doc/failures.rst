@@ -11,7 +11,8 @@ Start-up without the start-up device (startup bench, ff)
    The multiplier started with its start-up device disconnected, because the supply ramp left the
    PMOS gate line 0.8 V below VDDH and leakage then brought the loop up. A capacitor of 3.2 pF from
    that line to VDDH and 0.8 pF from the NMOS gate line to VSS hold both lines off during the ramp,
-   so only the start-up device starts the loop.
+   so only the start-up device starts the loop. The capacitors stay for their own reason: a 0.5 V
+   VDDH step moves IB_LA by 16 to 27% with them and by 47 to 88% without them (bias_step bench).
 
 Reference spread (startup bench, ss and ff)
    With the loop devices in strong inversion the reference ran from 11.5 to 21.8 uA over the
@@ -127,9 +128,10 @@ rsense loops railed under the supply ramp (full circuit, tt)
    cascode gates), and the cascode gate of the replica sinks reached only 0.6 V at EN. The pm and
    replica benches start from a DC operating point and never showed it. The bias devices are
    smaller, that gate is driven by a source follower, and clamps limit how far the loops wind up.
-   The rsense_ramp bench (bias, la, fbdiv and rsense with the ramp and the sine) shows it in 7 s.
+   The full-circuit benches show it. A short bench of bias, la, fbdiv and rsense with
+   behavioural phases was used while this was fixed and has since been removed.
 
-rsense loops lost VOUT while tracking (rsense_ramp bench, tt)
+rsense loops lost VOUT while tracking (full circuit, tt)
    The 6 pF and 2 pF Miller capacitors of the drain loops needed 60 and 20 uA from amplifiers of
    6 to 12 uA, and REPP could rise only at the replica current while the amplifier sank. The
    loops now have 1 pF with nulling resistors of about 4 and 10 kohm, and 24 uA stands in REPP
@@ -142,6 +144,65 @@ Ratio error at ff (replica bench)
    different drain voltages (+1.6% at 5 mA). They sit at VDDH - 2.1 V now. Drain feedback in the
    replica sinks at L = 1 um gave +4.8% at 80 mA and 0.5 V, and 450/1.5 um sinks brought it to
    2.4%.
+
+Tracking set by the amplifier (track bench, tt)
+   The first cut read 260 mV, 150 mV of it at the 1 MHz fundamental (a 15 ns lag) and 124 mV of
+   ripple residue. The crossover of 12.6 MHz came from gm1 of 1.92 mS against the Miller
+   capacitor plus a 7.2 pF output gate, and the output impedance at 8 MHz was 14.5 ohm. The first
+   stage now runs at 768 uA, the output PMOS is 1625/1 um and the compensation returns to the
+   cascode sources, so the crossover is 25.7 to 33.1 MHz (pm bench) and the error 82 mV.
+
+Margin at no load with a doubled first stage (pm bench, ff)
+   Doubling gm1 with the Miller capacitors still on the output gates cut the no-load margin to
+   25 degrees and the loaded one to 44.5 degrees, from the pole of the nulling resistor against
+   the output gate and the output pole gm2/(CL (1 + Cgate/Cc)). The capacitors now return to
+   the cascode sources sr and fr with about 0.3 kohm in series.
+
+gm1 would not double (pm bench, tt)
+   Twice the input-pair width raised gm1 only from 3.8 to 4.4 mS, because the pair sits near weak
+   inversion. The tail current was raised to 768 uA instead.
+
+Output NMOS at 6/1 um (pm bench, tt)
+   Four times the gate area raised the output impedance at 8 MHz from 5.1 to 6.4 ohm. The fingers
+   are 4/0.6 um, 2.4 um2 against the first cut's 1.5 um2.
+
+Mirror pole (pm bench, ff)
+   The 12/2 um top mirror put 2400 um2 of gate on dlp and a pole-zero pair that cost margin. It is
+   6/1 um now.
+
+Divider corner spread (pm bench, ss and ff)
+   With 2.45 pF across the upper leg the input pair's load moved 2 FB/OUT by 0.8% between ss and
+   ff. The capacitors are 9.8 pF and 68.8 x 68.8 um, so the pair's share is small. Read under the
+   loop probe, the divider also looked wrong above 3 MHz, because the probe drives the pair's
+   gate. The pm bench reads it from a fourth ac run driven at the envelope input.
+
+Feed-forward weight moved (la_ripple bench, tt)
+   With the compensation on the cascode sources the feed-forward weight is gm2 L / Cgate, so the
+   first cut's half weight (72 kohm) is now the full weight. At 36 kohm it over-cancels by 90%.
+
+Output PMOS body current (la_body bench)
+   At L = 1.6 um the body supplied 61% of the output PMOS's drain current at 0.5 V and 5 mA (tt).
+   At L = 1 um it supplies 0.05 to 0.53% over the corners. Mb3, with 3.8 V across it, moved from
+   L = 2 to 4 um for the same reason.
+
+Replica mismatch overstated (replica bench, tt, 10 samples)
+   No array passed mult, so each drew the spread of one finger, and the bench subtracted a fixed
+   25 x 12 uA, so the offset mirror's spread counted as ratio error. Every array passes mult, and
+   the bench subtracts the current of the sample's own offset branch.
+
+Ratio error at ff once the bias cell fed the bench (replica bench, ff, 80 mA, 0.5 V)
+   The figure read 8.7%, because vcr sat 0.3 V above Vgs(Mr15), M1c had 0.15 V across it and left
+   saturation, and the triode M1 copied at another drain voltage than M2. Rvr is 17 kohm (0.2 V)
+   and M1 and M2 are 170/2.8 um, which read 3.66%.
+
+Larger NMOS-path mirrors slowed sensing (la_sense bench, 0.5 V)
+   M3 and M4 at 80/4 um loaded gn and added 3.5 ns to the sense delay. They stay at 40/2 um.
+
+Inverted loop passed the margin row (replica_pm bench)
+   The phase was folded into one turn with no bounds, so an inverted loop read about 360 degrees
+   less its margin. A margin now counts only where the loop starts within 20 degrees of zero and
+   the margin lies between 0 and 180 degrees (45 degrees in benches/loop.py, which the pm bench
+   uses). The sweeps start at 1 Hz, below the dominant pole.
 
 stage
 -----
