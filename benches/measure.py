@@ -127,6 +127,8 @@ def track_figures(waves):
         raise MeasureError("the phase currents carry no ripple, so the phases did not switch")
     returned = -float(np.dot(la_ripple, phase_ripple) / np.dot(phase_ripple, phase_ripple))
     envelope_error, coefficients = harmonic_fit(grid, error)
+    fundamental = coefficients[0] + coefficients[1] * np.sin(2 * math.pi * ENVELOPE_HZ * grid) + \
+        coefficients[2] * np.cos(2 * math.pi * ENVELOPE_HZ * grid)
     first, second = vector(w, "i(vl1)"), vector(w, "i(vl2)")
     return {
         "error_peak_mv": 1e3 * peak_abs(error),
@@ -139,6 +141,7 @@ def track_figures(waves):
         "lag_mv": 1e3 * float(np.hypot(coefficients[1], coefficients[2])),
         "offset_mv": 1e3 * float(coefficients[0]),
         "envelope_error_mv": 1e3 * peak_abs(envelope_error),
+        "harmonics_mv": 1e3 * peak_abs(envelope_error - fundamental),
         "phase_gap_peak_ma": 1e3 * peak_abs(first - second),
         "phase_min_ma": 1e3 * float(min(np.min(first), np.min(second))),
     }

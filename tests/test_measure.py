@@ -94,6 +94,14 @@ class Track(unittest.TestCase):
         self.assertAlmostEqual(figures["offset_mv"], 10, delta=0.5)
         self.assertAlmostEqual(figures["envelope_error_mv"], 156, delta=2)
         self.assertAlmostEqual(figures["ripple_mv"], 0, delta=1)
+        self.assertAlmostEqual(figures["harmonics_mv"], 0, delta=0.5)
+
+    def test_harmonics_apart_from_the_lag(self):
+        bent = lambda t: 2 * (1.025 + 0.775 * np.sin(2 * math.pi * 1e6 * t)) + 0.020 * np.sin(
+            2 * math.pi * 1e6 * t) + 0.040 * np.cos(2 * math.pi * 3e6 * t)
+        figures = measure.track_figures(run(**{"v(vout)": bent}))
+        self.assertAlmostEqual(figures["lag_mv"], 20, delta=0.5)
+        self.assertAlmostEqual(figures["harmonics_mv"], 40, delta=0.5)
 
     def test_phase_gap_and_negative_current_in_either_phase(self):
         high = lambda t: 0.06 + 0.02 * np.sin(2 * math.pi * 7e6 * t)
