@@ -96,3 +96,95 @@ the run that shows the fix and, where that run exists, its figure.
        test on a current that alternates in sign.
      - model/figures.py and its tests. The model's row is not in the sign-off configuration
        yet.
+
+The landed first cut was then read as netlists and waveforms: its whole sign-off run, its track
+waveforms at every corner, an ac run of la, fbdiv and rsense with the phases off, single-device
+runs of the kit's 5 V devices and trial changes on a copy of the cells. The cases below came
+from that reading. Figures are from the schematic with estimated wire loads unless a row says
+extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - 10
+     - Track bench at tt, 260 mV (297 at ss, 218 at ff). 150 mV of it is a 15 ns lag at the
+       envelope fundamental and 124 mV a ripple residue. The crossover is 12.6 MHz and the output
+       impedance at 8 MHz 14.5 ohm.
+     - serious
+     - First stage at 768 uA, output PMOS at 1625/1 um, compensation returned to the cascode
+       sources, feed-forward at full weight.
+     - pm bench: crossover 25.7 to 33.1 MHz at the window current, output impedance at most
+       4.0 ohm at 8 MHz. track bench: 81.8, 81.1 and 68.8 mV at tt, ss and ff, lag_mv 48 to
+       66 mV, ripple_mv 18 to 22 mV.
+   * - 11
+     - ac run at tt: 2 FB/OUT is 1.022 at +2.1 degrees at 1 MHz, a doublet near 1.4 MHz that makes
+       about a third of the 1 MHz error.
+     - serious
+     - Divider capacitors of 9.8 pF, sized against the resistors' and the input pair's own
+       capacitance.
+     - pm bench, div_gain_err_pct and div_phase_deg from 0.1 to 3 MHz: at most 0.40% and 0.44
+       degrees over the corners.
+   * - 12
+     - Output PMOS at L = 1.6 um, a kit length bin in which the body supplies 59% of the drain
+       current at 4.5 V. At 5 mA and 0.5 V the channel carried 2.87 of 7.38 mA.
+     - serious
+     - Output PMOS, its replica and the class-AB copy at L = 1 um. Mb3 (3.8 V) at L = 4 um.
+     - la_body bench, body_share_pct at 0.5 V and 5 mA: 61.2% before, 0.19% (tt), 0.05% (ss)
+       and 0.53% (ff) after.
+   * - 13
+     - replica_mismatch read -19.1 to +18.9%. No array passed mult, and the bench counted the
+       offset mirror's spread as ratio error.
+     - serious
+     - mult on every MOS array, the offset read from the sample's own branch, larger rsense
+       mirrors, NMOS output and replica fingers of 2.4 um2, output PMOS and replica at 16.25/1 um.
+     - replica bench, 10 samples at tt: see the replica_mismatch row of signoff/pending. The
+       row stays open under the 100:1 ratio.
+   * - 14
+     - pm, replica_pm and replica fed IB from ideal 12 uA sources, while the bias cell gives
+       10.1 to 16.0 uA over the corners.
+     - serious
+     - Every bench of a locked row instantiates the bias cell, with each other output loaded by
+       its consumer's input device.
+     - pm, replica_pm and replica benches at every corner.
+   * - 15
+     - Track bench at tt: with DUTY low and Cm held high only the lead phase conducts, and the
+       other's low side carries its current from +10 to -16 mA. The phases differed by up to
+       108 mA.
+     - moderate
+     - No change in this revision. Zero-current turn-off of the low side would take the idle
+       phase out of forced continuous conduction, which the mdcr sensors, LT and the window
+       placement assume. Efficiency meets its row with 17 points of margin.
+     - track bench, phase_gap_peak_ma and phase_min_ma: 73.5 mA and -14.4 mA at tt, 62.4 and
+       -25.5 mA at ss, 87.6 and -21.9 mA at ff.
+   * - 16
+     - Aggregate switching frequency 6.0 MHz at tt in the track run (5.5 at ss, 8.0 at ff) and
+       6.5 MHz in the quiescent run, against "near 10 MHz". The hysteretic loop's delay is
+       about twice the planned 10 ns.
+     - moderate
+     - See the datasheet's fsw_mhz row and the loop delay record in doc/failures.rst.
+     - quiescent and track benches, fsw_mhz.
+   * - 17
+     - The bias cell's gate-line capacitors carried fault visibility as their reason.
+     - minor
+     - They stay for supply rejection, shown by a run.
+     - bias_step bench: a 0.5 V VDDH step in 5 ns moves IB_LA by 16 to 27% with the capacitors
+       and by 47 to 88% without them. The start-up fault still fails startup.
+   * - 18
+     - The margin measurement folded the phase into one turn with no bounds, so an inverted loop
+       read about 360 degrees less its margin and passed.
+     - minor
+     - The loop must start within 45 degrees of zero and cross unity with a margin between 0 and
+       180 degrees, or the margin reads 0 (benches/loop.py for pm, with its tests). The replica
+       loops use the same rule in their deck, with 20 degrees.
+     - tests/test_loop.py: known two-pole margin, inverted, unstable and sub-unity loops.
+   * - 19
+     - The project had no error budget.
+     - serious
+     - doc/budget.rst, with the measured share of each line at every corner.
+     - track, pm and replica benches.
