@@ -100,16 +100,25 @@ def divider_flatness(frequency, ratio, band=DIVIDER_BAND_HZ):
 
 
 def pm_figures(vectors):
-    """Amplifier loop into the full load (ta) and at 200 pF alone (tb), its output impedance and divider."""
+    """Amplifier loop into the full load (ta) and at 200 pF alone (tb, or tb1, tb2 and so on at
+    several amplifier currents, of which the lowest margin counts), its output impedance and divider."""
     frequency = vectors["frequency"]
     loaded = vector(vectors, "ta")
     figures, reasons = {}, []
     figures["pm_deg"], crossing, reason = margin(frequency, loaded)
     figures["ugf_mhz"] = crossing / 1e6
     reasons.append(reason)
-    figures["pm_noload_deg"], crossing, reason = margin(frequency, vector(vectors, "tb"))
-    figures["ugf_noload_mhz"] = crossing / 1e6
-    reasons.append(reason)
+    unloaded = sorted(name for name in vectors if name == "tb" or (name[:2] == "tb" and name[2:].isdigit()))
+    if not unloaded:
+        raise LoopError("no vector tb in the file")
+    worst = None
+    for name in unloaded:
+        result, crossing, reason = margin(frequency, vectors[name])
+        if reason:
+            reasons.append(f"{name}: {reason}")
+        if worst is None or result < worst[0]:
+            worst = (result, crossing)
+    figures["pm_noload_deg"], figures["ugf_noload_mhz"] = worst[0], worst[1] / 1e6
     figures["gain_1mhz"] = math.exp(log_interp(frequency, np.log(np.abs(loaded)), 1e6))
     figures["zout_8mhz_ohm"] = math.exp(log_interp(frequency, np.log(np.abs(vector(vectors, "zo"))), 8e6))
     figures["div_gain_err_pct"], figures["div_phase_deg"] = divider_flatness(

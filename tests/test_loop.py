@@ -93,6 +93,18 @@ class Benches(unittest.TestCase):
         self.assertGreater(figures["div_phase_deg"], 0.1)
         self.assertLess(figures["div_phase_deg"], 1.0)
 
+    def test_pm_noload_takes_the_lowest_of_several_currents_in_both_orders(self):
+        weak, strong = two_pole(1e4, 1e3, 1e7), two_pole(1e4, 1e3, 1e8)
+        for first, second in ((weak, strong), (strong, weak)):
+            vectors = self.pm_vectors()
+            del vectors["tb"]
+            vectors.update({"tb1": first, "tb2": second, "tb3": strong})
+            write(self.path, vectors)
+            figures, reasons = loop.pm_figures(loop.load(self.path))
+            self.assertEqual(reasons, [])
+            self.assertAlmostEqual(figures["pm_noload_deg"], 51.83, delta=0.3)
+            self.assertAlmostEqual(figures["ugf_noload_mhz"], 7.86, delta=0.1)
+
     def test_pm_inverted_loaded_loop_fails_its_row(self):
         write(self.path, self.pm_vectors(ta=-two_pole(1e4, 1e3, 1e7)))
         figures, reasons = loop.pm_figures(loop.load(self.path))
