@@ -20,6 +20,4 @@ XRd4 d3 VSS VSS sky130_fd_pr__res_high_po w=1 l=37.29
 * 3 MHz at tt, ss and ff.
 XCu OUT FB sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF
 XCd FB VSS sky130_fd_pr__cap_mim_m3_1 w=68.8 l=68.8
-
-cw_fb FB VSS 0.02p $ wire load estimate
 .ends fbdiv

@@ -53,9 +53,9 @@ XMnr REPN xn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 ad=1.16 as=1.16 pd=8
 * sits near (1/50 ohm + gm2 Cc/Cgate)/200 pF and no right-half-plane zero needs a nulling resistor.
 * The small series resistors damp the cascode nodes and were worth 3 degrees at ff.
 XCcp sr ccp sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ 5.6 pF
-XRzp ccp OUT VSS sky130_fd_pr__res_high_po w=2 l=0.5 $ about 0.3 kohm
+XRzp ccp OUT VSS sky130_fd_pr__res_high_po w=2 l=0.51 $ about 0.3 kohm
 XCcn fr ccn sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF
-XRzn ccn OUT VSS sky130_fd_pr__res_high_po w=2 l=0.5
+XRzn ccn OUT VSS sky130_fd_pr__res_high_po w=2 l=0.51
 
 * ripple feed-forward
 * OUT enters the mirror side of the fold through two copies of a switch-node branch, so the gate
@@ -69,8 +69,4 @@ XCf2 RFF2 f2 sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5
 XRf2 f2 xp VSS sky130_fd_pr__res_high_po w=1 l=220
 XCfo OUT fo sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5 m=2 mult=2
 XRfo fo dl VSS sky130_fd_pr__res_high_po w=1 l=220 m=2 mult=2 $ enters inverted through Mp7 and Mp8
-
-cw_xp xp VSS 0.3p $ wire load estimate
-cw_xn xn VSS 0.1p $ wire load estimate
-cw_out OUT VSS 1p $ wire load estimate
 .ends la

@@ -349,9 +349,10 @@ class Floor:
     """Bands stacked bottom to top, each with a channel of m2 tracks below and above it, and one
     m3 spine a net at the left for every net that leaves its channel."""
 
-    def __init__(self, name, ports):
+    def __init__(self, name, ports, near=()):
         self.drawing = Drawing(name)
         self.ports = ports
+        self.near = list(near)
         self.bands = []
 
     def add(self, band, gap=1.0):
@@ -370,6 +371,7 @@ class Floor:
             for net in nets:
                 seen.setdefault(net, set()).add(key)
         spined = list(self.ports) + sorted(net for net in seen if len(seen[net]) > 1 and net not in self.ports)
+        spined = self.near + [net for net in spined if net not in self.near]
         spine_x, x = {}, -2.0
         for net in spined:
             width = SPINE * (3 if net in WIDE else 1)
@@ -471,8 +473,8 @@ class Floor:
 def fbdiv():
     sizes = {
         "R": (1, 37.29),        # every segment of both legs
-        "Cu": (35, 35),
-        "Cd": (31.6, 31.6),
+        "Cu": (70, 70),
+        "Cd": (68.8, 68.8),
     }
     width, length = sizes["R"]
     floor = Floor("fbdiv", ["OUT", "FB", "VSS"])
@@ -524,9 +526,12 @@ def rsense():
     def count(name):
         return (*sizes[name], 1)[2]
 
-    def pieces(name, a, b, length=40.0):
+    # Every resistor is one body. A joint between pieces would add a contact head (160 ohm at
+    # w = 2) that the schematic lacks, and benches/replica_core.sp reads the offset through a
+    # one-body copy of Rr3.
+    def pieces(name, a, b):
         width, total = sizes[name][:2]
-        return [(width, total, a, b, max(1, round(total / length)))] * count(name)
+        return [(width, total, a, b, 1)] * count(name)
 
     # substrate nmos: degenerated mirrors, bias sinks, loop amplifier inputs and tails
     floor.add(mos_band("n", [("VSS", segments(sizes, [
@@ -604,10 +609,8 @@ def rsense():
     # resistors: the offset unit among its 25 copies, the rest beside them
     offset = pieces("Rr3", "VDDH", "sp3")
     offset = offset[:12] + pieces("Rr2", "VDDH", "sp2") + offset[12:]
-    floor.add(res_band(*resistors(offset[:13])), gap=2.0)
-    floor.add(res_band(*resistors(offset[13:])), gap=2.0)
     floor.add(res_band(*resistors(
-        pieces("Rr0", "sr0", "VSS") + pieces("Rr1", "sr1", "VSS") + pieces("Rib1", "VDDH", "si1")
+        offset + pieces("Rr0", "sr0", "VSS") + pieces("Rr1", "sr1", "VSS") + pieces("Rib1", "VDDH", "si1")
         + pieces("Rsd", "VDDH", "si3") + pieces("Rr4", "sr4", "VSS") + pieces("Rvr", "nvr", "VSS")
         + pieces("Rzp", "zp", "REPP") + pieces("Rzn", "zn", "REPN")
         + pieces("Rsa", "VISNS", "rsb") + pieces("Rsb", "rsb", "VSS"))), gap=2.0)
@@ -620,24 +623,26 @@ def la():
     sizes = {
         # bias
         "Mb0": (4, 2, 2), "Mb0c": (4, 1, 2), "Mb1": (4, 2, 2), "Mb1c": (40, 1), "Mb2": (12, 2, 2),
-        "Mb2c": (12, 1, 2), "Mb3": (12, 2), "Mb4": (3, 4), "Mb5": (4, 2), "Mb6": (4, 4),
+        "Mb2c": (12, 1, 2), "Mb3": (24, 4), "Mb4": (3, 4), "Mb5": (4, 2), "Mb6": (4, 4),
         # input pair and its tail
-        "Mt": (12, 2, 48), "Mtc": (12, 1, 48), "M1": (100, 1, 4), "M2": (100, 1, 4),
+        "Mt": (12, 2, 128), "Mtc": (12, 1, 128), "M1": (100, 1, 12), "M2": (100, 1, 12),
         # folded cascode
-        "Mn3": (4, 2, 49), "Mn4": (4, 2, 49), "Mn5": (4, 1, 25), "Mn6": (4, 1, 25),
-        "Mp7": (12, 2, 25), "Mp8": (12, 2, 25), "Mp9": (12, 1, 25), "Mp10": (12, 1, 25),
+        "Mn3": (4, 2, 114), "Mn4": (4, 2, 114), "Mn5": (4, 1, 50), "Mn6": (4, 1, 50),
+        "Mp7": (6, 1, 50), "Mp8": (6, 1, 50), "Mp9": (12, 1, 50), "Mp10": (12, 1, 50),
         # floating source and class-AB control
-        "Mfp": (15, 1), "Mfn": (7.5, 1), "Mabp": (15, 1), "Mabn": (7.5, 1), "Mqp1": (26, 1.6),
+        "Mfp": (30, 1), "Mfn": (15, 1), "Mabp": (30, 1), "Mabn": (15, 1), "Mqp1": (16.25, 1),
         "Mqp2": (6, 1), "Mqs": (4, 2, 5), "Mqsc": (4, 1, 5), "Mqsp": (12, 2, 5), "Mqspc": (12, 1, 5),
-        "Mqn2": (3, 1), "Mqn1": (3, 0.5),
+        "Mqn2": (3, 1), "Mqn1": (4, 0.6),
         # output stage and replicas
-        "Mpo": (26, 1.6, 100), "Mno": (3, 0.5, 100), "Mpr": (26, 1.6), "Mnr": (3, 0.5),
-        # compensation and feed-forward (width, length, m)
-        "Ccp": (45, 45), "Rzp": (2, 10), "Ccn": (12, 12), "Rzn": (2, 10),
-        "Cf1": (57.5, 57.5), "Rf1": (1, 440), "Cf2": (57.5, 57.5), "Rf2": (1, 440),
-        "Cfo": (57.5, 57.5, 2), "Rfo": (1, 440, 2),
+        "Mpo": (16.25, 1, 100), "Mno": (4, 0.6, 100), "Mpr": (16.25, 1), "Mnr": (4, 0.6),
+        # compensation and feed-forward (width, length, m); res_high_po under 0.51 um fails Magic's P+ poly.1a
+        "Ccp": (53, 53), "Rzp": (2, 0.51), "Ccn": (38, 38), "Rzn": (2, 0.51),
+        "Cf1": (57.5, 57.5), "Rf1": (1, 220), "Cf2": (57.5, 57.5), "Rf2": (1, 220),
+        "Cfo": (57.5, 57.5, 2), "Rfo": (1, 220, 2),
     }
-    floor = Floor("la", ["INP", "INN", "OUT", "REPP", "REPN", "RFF1", "RFF2", "VDDH", "VSS", "IB"])
+    # loop nets take the spines nearest the devices, for the shortest tracks
+    floor = Floor("la", ["INP", "INN", "OUT", "REPP", "REPN", "RFF1", "RFF2", "VDDH", "VSS", "IB"],
+                  near=["xp", "xn", "sr", "fr", "INN", "INP", "OUT"])
 
     def count(name):
         return (*sizes[name], 1)[2]
@@ -646,62 +651,52 @@ def la():
         width, total = sizes[name][:2]
         return [(width, total, a, b, max(1, round(total / length)))] * count(name)
 
-    # output nmos, replica in the middle
-    floor.add(mos_band("n", [("VSS", ends(sizes, "Mno", "VSS",
-                                          replicated(sizes, "Mno", "Mnr", "VSS", count("Mno"), "OUT", "xn", "REPN")))]))
-
-    # fold sinks, four bands in alternate order
-    for row, (left, right) in enumerate(zip(shares(count("Mn3"), 4), reversed(shares(count("Mn4"), 4)))):
-        pair = [("Mn3", "VSS", "fl", "IB", left), ("Mn4", "VSS", "fr", "IB", right)]
-        floor.add(mos_band("n", [("VSS", ends(sizes, "Mn3", "VSS", centroid(sizes, pair[::1 - 2 * (row % 2)])))]))
-
-    # fold cascodes and nmos bias
-    floor.add(mos_band("n", [("VSS", segments(sizes, [
-        ("Mn5", "fl", "dl", "vcn"), ("Mn6", "fr", "xn", "vcn"),
-        ("Mfn", "dl", "dlp", "vabn"), ("Mabn", "xn", "xp", "vabn"),
-    ]))]))
+    # bias, tail and input pair at the bottom, away from the output
     floor.add(mos_band("n", [("VSS", segments(sizes, [
         ("Mb0", "VSS", "nb0", "IB"), ("Mb0c", "nb0", "IB", "vcn"),
         ("Mb1", "VSS", "nb1", "IB"), ("Mb1c", "nb1", "vbp", "IB"),
         ("Mb5", "VSS", "vcp", "IB"), ("Mqs", "VSS", "nqs", "IB"), ("Mqsc", "nqs", "vabp", "vcn"),
         ("Mb4", "VSS", "vcn", "vcn"), ("Mqn1", "VSS", "q2", "q2"), ("Mqn2", "q2", "vabn", "vabn"),
     ]))]))
-
-    # pmos bias, tail and fold sources
     floor.add(mos_band("p", [("VDDH", segments(sizes, [
         ("Mb2", "VDDH", "nb2", "vbp"), ("Mb2c", "nb2", "vbp", "vcp"), ("Mb3", "VDDH", "vcn", "vbp"),
         ("Mb6", "VDDH", "vcp", "vcp"), ("Mqsp", "VDDH", "nqsp", "vbp"), ("Mqspc", "nqsp", "vabn", "vcp"),
         ("Mqp1", "VDDH", "q1", "q1"), ("Mqp2", "q1", "vabp", "vabp"),
-        ("Mfp", "dlp", "dl", "vabp"), ("Mabp", "xp", "xn", "vabp"),
     ]))]), gap=6.0)
-    half = count("Mt") // 2
-    for _ in range(2):
-        floor.add(mos_band("p", [("VDDH", segments(sizes, [("Mt", "VDDH", "t1", "vbp", half)])
-                                  + segments(sizes, [("Mtc", "t1", "tail", "vcp", half)]))]))
-    for row, (left, right) in enumerate(zip(shares(count("Mp7"), 2), reversed(shares(count("Mp8"), 2)))):
-        pair = [("Mp7", "VDDH", "sl", "dlp", left), ("Mp8", "VDDH", "sr", "dlp", right)]
-        floor.add(mos_band("p", [("VDDH", ends(sizes, "Mp7", "VDDH", centroid(sizes, pair[::1 - 2 * (row % 2)])))]))
-    floor.add(mos_band("p", [("VDDH", segments(sizes, [("Mp9", "sl", "dlp", "vcp"), ("Mp10", "sr", "xp", "vcp")]))]))
-
-    # input pair in its own well
+    for share in shares(count("Mt"), 4):
+        floor.add(mos_band("p", [("VDDH", segments(sizes, [("Mt", "VDDH", "t1", "vbp", share)])
+                                  + segments(sizes, [("Mtc", "t1", "tail", "vcp", share)]))]))
     floor.add(mos_band("p", [("tail", ends(sizes, "M1", "tail", centroid(sizes, [
         ("M1", "tail", "fl", "INN"), ("M2", "tail", "fr", "INP")])))]), gap=2.5)
 
-    # output pmos in five bands, replica in the middle one
-    rows = 5
-    for row, share in enumerate(shares(count("Mpo"), rows)):
-        if row == rows // 2:
-            found = replicated(sizes, "Mpo", "Mpr", "VDDH", share, "OUT", "xp", "REPP")
-        else:
-            found = segments(sizes, [("Mpo", "VDDH", "OUT", "xp", share)])
-        floor.add(mos_band("p", [("VDDH", ends(sizes, "Mpo", "VDDH", found))]), gap=2.5)
+    # fold sinks, four bands in alternate order
+    for row, (left, right) in enumerate(zip(shares(count("Mn3"), 4), reversed(shares(count("Mn4"), 4)))):
+        pair = [("Mn3", "VSS", "fl", "IB", left), ("Mn4", "VSS", "fr", "IB", right)]
+        floor.add(mos_band("n", [("VSS", ends(sizes, "Mn3", "VSS", centroid(sizes, pair[::1 - 2 * (row % 2)])))]),
+                  gap=6.0 if row == 0 else 1.0)
 
-    # resistors, the feed-forward pairs side by side
-    floor.add(res_band(*resistors(pieces("Rf1", "f1", "xp") + pieces("Rf2", "f2", "xp")
-                                  + pieces("Rzp", "ccp", "OUT") + pieces("Rzn", "ccn", "OUT"))), gap=2.0)
-    floor.add(res_band(*resistors(pieces("Rfo", "fo", "dl"))), gap=2.0)
+    # loop nets from here up, each band beside the next one on its nets
+    floor.add(mos_band("n", [("VSS", segments(sizes, [
+        ("Mn5", "fl", "dl", "vcn"), ("Mfn", "dl", "dlp", "vabn"),
+        ("Mabn", "xn", "xp", "vabn"), ("Mn6", "fr", "xn", "vcn"),
+    ]))]))
+    floor.add(mos_band("n", [("VSS", ends(sizes, "Mno", "VSS",
+                                          replicated(sizes, "Mno", "Mnr", "VSS", count("Mno"), "OUT", "xn", "REPN")))]))
+    floor.add(mos_band("p", [("VDDH", ends(sizes, "Mpo", "VDDH",
+                                           replicated(sizes, "Mpo", "Mpr", "VDDH", count("Mpo"), "OUT", "xp", "REPP")))]),
+              gap=6.0)
+    floor.add(mos_band("p", [("VDDH", segments(sizes, [
+        ("Mp9", "sl", "dlp", "vcp"), ("Mfp", "dlp", "dl", "vabp"),
+        ("Mabp", "xp", "xn", "vabp"), ("Mp10", "sr", "xp", "vcp"),
+    ]))]))
+    floor.add(mos_band("p", [("VDDH", ends(sizes, "Mp7", "VDDH", centroid(sizes, [
+        ("Mp7", "VDDH", "sl", "dlp"), ("Mp8", "VDDH", "sr", "dlp")])))]))
 
-    floor.add(cap_band([(*sizes["Ccp"], "xp", "ccp"), (*sizes["Ccn"], "xn", "ccn"),
+    # compensation and feed-forward
+    floor.add(res_band(*resistors(pieces("Rzp", "ccp", "OUT") + pieces("Rzn", "ccn", "OUT")
+                                  + pieces("Rf1", "f1", "xp") + pieces("Rf2", "f2", "xp")
+                                  + pieces("Rfo", "fo", "dl"))), gap=2.0)
+    floor.add(cap_band([(*sizes["Ccp"], "sr", "ccp"), (*sizes["Ccn"], "fr", "ccn"),
                         (*sizes["Cf1"], "RFF1", "f1"), (*sizes["Cf2"], "RFF2", "f2")]), gap=2.0)
     floor.add(cap_band([(*sizes["Cfo"][:2], "OUT", "fo")] * count("Cfo")), gap=2.0)
     return floor.finish()
