@@ -12,3 +12,16 @@ $(LAYOUT_GDS) &: layout/core.py
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT_BUILD) doc/core_layout.png
+
+# Magic's extraction with parallel fingers merged, the netlist that the benches simulate
+PEX_BUILD := build/pex
+PEX := $(PEX_BUILD)/la.spice $(PEX_BUILD)/fbdiv.spice $(PEX_BUILD)/rsense.spice
+
+.PHONY: pex
+
+pex: $(PEX)
+
+$(PEX_BUILD)/%.spice: $(LAYOUT_BUILD)/%.gds cells/%.spice layout/merge.py
+	@mkdir -p $(PEX_BUILD)
+	signoff extract signoff/core.toml $*
+	python3 layout/merge.py build/extracted/$*.spice $@
