@@ -1,4 +1,4 @@
-pm: amplifier loop gain, 50 ohm and 200 pF load, and at 200 pF alone
+pm: amplifier loop gain, 50 ohm and 200 pF load, and at 200 pF alone at four amplifier currents
 .include benches/board.spice
 
 * input devices of the other consumers of the bias cell
@@ -16,7 +16,6 @@ Vdd VDDH 0 {vdd}
 * envelope at vout/2 behind the 50 ohm source
 Venv env 0 dc {vout/2} ac {eac}
 Rsa env inpa 50
-Rsb env inpb 50
 
 * Each switch node is a quiet source behind its 10 uH phase inductor. With lashare 0 the two
 * phases carry the load current; with lashare 1 both stages are off, so the switch nodes float
@@ -43,27 +42,40 @@ Vprba inna fba dc 0 ac {vac}
 Iprba 0 fba dc 0 ac {iac}
 Iz 0 outa dc 0 ac {zac}
 
-* copy at 200 pF alone, phases as in the loaded copy with no load current
-xbiasb VDDH 0 irefb ibb ibrb ibwb ibm1b ibm2b ibpb bias
-xloadsb ibwb ibm1b ibm2b ibpb 0 bias_loads
-xlab inpb innb outb reppb repnb sw1b sw2b VDDH 0 ibb la
-xdivb outb fbb 0 fbdiv
-xrsb reppb reppb repnb repnb outb visnsb VDDH 0 ibrb rsense
-Cvisb visnsb 0 0.3p $ window comparator input
-Cdecb outb 0 200p
-Vph1b ph1b 0 {vout}
-Rph1b ph1b sw1b {1m + lashare*1e12}
-xl1b sw1b outb phase_inductor
-Csw1b sw1b 0 2p
-Vph2b ph2b 0 {vout}
-Rph2b ph2b sw2b {1m + lashare*1e12}
-xl2b sw2b outb phase_inductor
-Csw2b sw2b 0 2p
-Vprbb innb fbb dc 0 ac {vac}
-Iprbb 0 fbb dc 0 ac {iac}
+* copies at 200 pF alone
+* The phases of each copy are offset so that its amplifier sources about iamp through the 1 ohm
+* inductor resistance (a negative iamp sinks). With lashare 1 the phases float and every copy
+* carries only the divider current.
+.subckt noload ENV VDDH iamp=0
+xbias VDDH 0 iref ib ibr ibw ibm1 ibm2 ibp bias
+xloads ibw ibm1 ibm2 ibp 0 bias_loads
+Rs ENV inp 50
+xla inp inn out repp repn sw1 sw2 VDDH 0 ib la
+xdiv out fb 0 fbdiv
+xrs repp repp repn repn out visns VDDH 0 ibr rsense
+Cvis visns 0 0.3p $ window comparator input
+Cdec out 0 200p
+Vph1 ph1 0 {vout - iamp/2}
+Rph1 ph1 sw1 {1m + lashare*1e12}
+xl1 sw1 out phase_inductor
+Csw1 sw1 0 2p
+Vph2 ph2 0 {vout - iamp/2}
+Rph2 ph2 sw2 {1m + lashare*1e12}
+xl2 sw2 out phase_inductor
+Csw2 sw2 0 2p
+Vprb inn fb dc 0 ac {vac}
+Iprb 0 fb dc 0 ac {iac}
+.ends noload
+
+xb1 env VDDH noload iamp=-5m
+xb2 env VDDH noload iamp=0
+xb3 env VDDH noload iamp=5m
+xb4 env VDDH noload iamp=20m
 
 .param vac=1 iac=0 zac=0 eac=0
-.save v(fba) v(inna) v(fbb) v(innb) v(outa) i(vprba) i(vprbb)
+.save v(fba) v(inna) v(outa) i(vprba)
+.save v(xb1.fb) v(xb1.inn) i(v.xb1.vprb) v(xb2.fb) v(xb2.inn) i(v.xb2.vprb)
+.save v(xb3.fb) v(xb3.inn) i(v.xb3.vprb) v(xb4.fb) v(xb4.inn) i(v.xb4.vprb)
 
 .control
 * voltage injection, current injection, output impedance, then the envelope
@@ -86,9 +98,18 @@ setplot ac2
 let tva = -ac1.v(fba)/ac1.v(inna)
 let tia = (1 + ac2.i(vprba))/(-ac2.i(vprba))
 let ta = (tva*tia - 1)/(tva + tia + 2)
-let tvb = -ac1.v(fbb)/ac1.v(innb)
-let tib = (1 + ac2.i(vprbb))/(-ac2.i(vprbb))
-let tb = (tvb*tib - 1)/(tvb + tib + 2)
+let tv1 = -ac1.v(xb1.fb)/ac1.v(xb1.inn)
+let ti1 = (1 + ac2.i(v.xb1.vprb))/(-ac2.i(v.xb1.vprb))
+let tb1 = (tv1*ti1 - 1)/(tv1 + ti1 + 2)
+let tv2 = -ac1.v(xb2.fb)/ac1.v(xb2.inn)
+let ti2 = (1 + ac2.i(v.xb2.vprb))/(-ac2.i(v.xb2.vprb))
+let tb2 = (tv2*ti2 - 1)/(tv2 + ti2 + 2)
+let tv3 = -ac1.v(xb3.fb)/ac1.v(xb3.inn)
+let ti3 = (1 + ac2.i(v.xb3.vprb))/(-ac2.i(v.xb3.vprb))
+let tb3 = (tv3*ti3 - 1)/(tv3 + ti3 + 2)
+let tv4 = -ac1.v(xb4.fb)/ac1.v(xb4.inn)
+let ti4 = (1 + ac2.i(v.xb4.vprb))/(-ac2.i(v.xb4.vprb))
+let tb4 = (tv4*ti4 - 1)/(tv4 + ti4 + 2)
 let zo = ac3.v(outa)
 
 * divider as loaded by the input pair while the loop tracks the envelope
@@ -98,6 +119,6 @@ let div = ac4.v(fba)/ac4.v(outa)
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata pm.dat ta tb zo div
+wrdata pm.dat ta tb1 tb2 tb3 tb4 zo div
 .endc
 .end

@@ -33,7 +33,7 @@ XMfp dl vabp dlp VDDH sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.
 XMfn dlp vabn dl VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ copy of Mabn
 XMabp xn vabp xp VDDH sky130_fd_pr__pfet_g5v0d10v5 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ density of Mqp2 at half the branch current
 XMabn xp vabn xn VSS sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ density of Mqn2 at half the branch current
-XMqp1 q1 q1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16.25 l=1 ad=4.71 as=4.71 pd=33.08 ps=33.08 $ one output pmos finger
+XMqp1 q1 q1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=9.75 l=0.6 ad=2.83 as=2.83 pd=20.08 ps=20.08 $ one output pmos finger
 XMqp2 vabp vabp q1 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMqs nqs IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 30 uA, 3 mA standing in the output stage
 XMqsc vabp vcn nqs VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -43,30 +43,31 @@ XMqn2 vabn vabn q2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6
 XMqn1 q2 q2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one output nmos finger
 
 * output stage and replicas
-XMpo OUT xp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16.25 l=1 m=100 mult=100 ad=4.71 as=4.71 pd=33.08 ps=33.08 $ 3.6 V at 80 mA from 4.5 V, l = 1 um for low body current
+XMpo OUT xp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=9.75 l=0.6 m=100 mult=100 ad=2.83 as=2.83 pd=20.08 ps=20.08 $ 3.6 V at 80 mA from 4.5 V, l = 0.6 um for a light gate and low body current
 XMno OUT xn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.4 um2 fingers, a larger gate slows the loop
-XMpr REPP xp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16.25 l=1 ad=4.71 as=4.71 pd=33.08 ps=33.08 $ 1/100 replica
+XMpr REPP xp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=9.75 l=0.6 ad=2.83 as=2.83 pd=20.08 ps=20.08 $ 1/100 replica
 XMnr REPN xn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/100 replica
 
 * cascoded miller compensation
 * The capacitors return to the cascode sources instead of the output gates, so the output pole
 * sits near (1/50 ohm + gm2 Cc/Cgate)/200 pF and no right-half-plane zero needs a nulling resistor.
-* The small series resistors damp the cascode nodes and were worth 3 degrees at ff.
+* The small series resistors damp the cascode nodes and were worth 3 degrees at ff. Keep Rzp
+* short, because a longer one costs margin while the amplifier sources current into 200 pF.
 XCcp sr ccp sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ 5.6 pF
 XRzp ccp OUT VSS sky130_fd_pr__res_high_po w=2 l=0.51 $ about 0.3 kohm
-XCcn fr ccn sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 2.9 pF
+XCcn fr ccn sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4.0 pF
 XRzn ccn OUT VSS sky130_fd_pr__res_high_po w=2 l=0.51
 
 * ripple feed-forward
 * OUT enters the mirror side of the fold through two copies of a switch-node branch, so the gate
 * integrates V(SW1) + V(SW2) - 2 VOUT and the envelope does not leak into the ripple path.
 * The weight is gm2 L / Cgate, with the output gates alone at xp because the miller current
-* returns through the cascodes. The la_ripple bench leaves 3% (tt), 7% (ss) and 20% (ff) of
-* the inductor ripple at 10 MHz, and 13 to 29% at 5 MHz.
+* returns through the cascodes. The la_ripple bench leaves 3% (tt), 10% (ss) and 18% (ff) of
+* the inductor ripple at 10 MHz, and 10 to 26% at 5 MHz.
 XCf1 RFF1 f1 sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5 $ 6.6 pF
-XRf1 f1 xp VSS sky130_fd_pr__res_high_po w=1 l=220 $ 72 kohm
+XRf1 f1 xp VSS sky130_fd_pr__res_high_po w=1 l=440 $ 144 kohm
 XCf2 RFF2 f2 sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5
-XRf2 f2 xp VSS sky130_fd_pr__res_high_po w=1 l=220
+XRf2 f2 xp VSS sky130_fd_pr__res_high_po w=1 l=440
 XCfo OUT fo sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5 m=2 mult=2
-XRfo fo dl VSS sky130_fd_pr__res_high_po w=1 l=220 m=2 mult=2 $ enters inverted through Mp7 and Mp8
+XRfo fo dl VSS sky130_fd_pr__res_high_po w=1 l=440 m=2 mult=2 $ enters inverted through Mp7 and Mp8
 .ends la

@@ -630,15 +630,15 @@ def la():
         "Mn3": (4, 2, 114), "Mn4": (4, 2, 114), "Mn5": (4, 1, 50), "Mn6": (4, 1, 50),
         "Mp7": (6, 1, 50), "Mp8": (6, 1, 50), "Mp9": (12, 1, 50), "Mp10": (12, 1, 50),
         # floating source and class-AB control
-        "Mfp": (30, 1), "Mfn": (15, 1), "Mabp": (30, 1), "Mabn": (15, 1), "Mqp1": (16.25, 1),
+        "Mfp": (30, 1), "Mfn": (15, 1), "Mabp": (30, 1), "Mabn": (15, 1), "Mqp1": (9.75, 0.6),
         "Mqp2": (6, 1), "Mqs": (4, 2, 5), "Mqsc": (4, 1, 5), "Mqsp": (12, 2, 5), "Mqspc": (12, 1, 5),
         "Mqn2": (3, 1), "Mqn1": (4, 0.6),
         # output stage and replicas
-        "Mpo": (16.25, 1, 100), "Mno": (4, 0.6, 100), "Mpr": (16.25, 1), "Mnr": (4, 0.6),
+        "Mpo": (9.75, 0.6, 100), "Mno": (4, 0.6, 100), "Mpr": (9.75, 0.6), "Mnr": (4, 0.6),
         # compensation and feed-forward (width, length, m); res_high_po under 0.51 um fails Magic's P+ poly.1a
-        "Ccp": (53, 53), "Rzp": (2, 0.51), "Ccn": (38, 38), "Rzn": (2, 0.51),
-        "Cf1": (57.5, 57.5), "Rf1": (1, 220), "Cf2": (57.5, 57.5), "Rf2": (1, 220),
-        "Cfo": (57.5, 57.5, 2), "Rfo": (1, 220, 2),
+        "Ccp": (53, 53), "Rzp": (2, 0.51), "Ccn": (44.7, 44.7), "Rzn": (2, 0.51),
+        "Cf1": (57.5, 57.5), "Rf1": (1, 440), "Cf2": (57.5, 57.5), "Rf2": (1, 440),
+        "Cfo": (57.5, 57.5, 2), "Rfo": (1, 440, 2),
     }
     # loop nets take the spines nearest the devices, for the shortest tracks
     floor = Floor("la", ["INP", "INN", "OUT", "REPP", "REPN", "RFF1", "RFF2", "VDDH", "VSS", "IB"],
