@@ -15,9 +15,8 @@ XRd4 d3 VSS VSS sky130_fd_pr__res_high_po w=1 l=37.29
 * pole cancellation
 * The divider corner (25 kohm against 20 pF, near 0.3 MHz) lies inside the envelope band, so
 * Cu must equal Cd plus the load at FB. That load is the input pair as it is while tracking
-* and varies with corner, so both capacitors are large to keep it a small part. Cd was set in
-* the pm bench with the envelope driven: 2 FB/OUT within 0.4% and 0.3 degree from 0.1 to
-* 3 MHz at tt, ss and ff.
+* and varies with corner, so both capacitors are large to keep it a small part. Cd is set on
+* the extracted core, whose FB carries about 0.5 pF of wiring and plate capacitance to VSS.
 XCu OUT FB sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF
-XCd FB VSS sky130_fd_pr__cap_mim_m3_1 w=68.8 l=68.8
+XCd FB VSS sky130_fd_pr__cap_mim_m3_1 w=68.3 l=68.3
 .ends fbdiv

@@ -474,7 +474,7 @@ def fbdiv():
     sizes = {
         "R": (1, 37.29),        # every segment of both legs
         "Cu": (70, 70),
-        "Cd": (68.8, 68.8),
+        "Cd": (68.3, 68.3),
     }
     width, length = sizes["R"]
     floor = Floor("fbdiv", ["OUT", "FB", "VSS"])
