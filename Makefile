@@ -10,7 +10,7 @@ include rtl/alloc.mk
 include model/model.mk
 include layout/layout.mk
 
-build: alloc-build model-build layout
+build: alloc-build model-build layout pex
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
