@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 # two envelope cycles after the supply ramp, EN at 1 us and 2 us of settling
-WINDOW = (4e-6, 6e-6)
+WINDOW = (3e-6, 5e-6)
 STEP = 0.1e-9
 ENVELOPE_HZ = 1e6
 ENVELOPE_HARMONICS = 5

@@ -19,7 +19,7 @@ EN_TIME = 1e-6
 GRID = 0.1e-9
 
 # same window as the track bench: two cycles after the supply ramp, EN at 1 us and 2 us of settling
-SINE_WINDOW = (4e-6, 6e-6)
+SINE_WINDOW = (3e-6, 5e-6)
 
 # OFDM-like records: settling, then the record that is measured
 OFDM_SETTLE = 3e-6

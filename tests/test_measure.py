@@ -60,9 +60,9 @@ def write(waves, path, names=NAMES):
 class Track(unittest.TestCase):
     def test_known_error_is_read_with_its_sign_in_either_order(self):
         bump_up = lambda t: 2 * (1.025 + 0.775 * np.sin(2 * math.pi * 1e6 * t)) + np.where(
-            abs(t - 4.5e-6) < 2e-9, 0.150, 0.0) + np.where(abs(t - 5.5e-6) < 2e-9, -0.080, 0.0)
+            abs(t - 3.5e-6) < 2e-9, 0.150, 0.0) + np.where(abs(t - 4.5e-6) < 2e-9, -0.080, 0.0)
         bump_down = lambda t: 2 * (1.025 + 0.775 * np.sin(2 * math.pi * 1e6 * t)) + np.where(
-            abs(t - 4.5e-6) < 2e-9, 0.080, 0.0) + np.where(abs(t - 5.5e-6) < 2e-9, -0.150, 0.0)
+            abs(t - 3.5e-6) < 2e-9, 0.080, 0.0) + np.where(abs(t - 4.5e-6) < 2e-9, -0.150, 0.0)
         self.assertAlmostEqual(measure.track_figures(run(**{"v(vout)": bump_up}))["error_peak_mv"], 150, delta=3)
         self.assertAlmostEqual(measure.track_figures(run(**{"v(vout)": bump_down}))["error_peak_mv"], 150, delta=3)
 
@@ -73,7 +73,7 @@ class Track(unittest.TestCase):
 
     def test_efficiency(self):
         figures = measure.track_figures(run())
-        load = np.mean((2 * (1.025 + 0.775 * np.sin(2 * math.pi * 1e6 * np.arange(4e-6, 6e-6, 1e-10)))) ** 2) / 50
+        load = np.mean((2 * (1.025 + 0.775 * np.sin(2 * math.pi * 1e6 * np.arange(*measure.WINDOW, 1e-10)))) ** 2) / 50
         self.assertAlmostEqual(figures["load_mw"], 1e3 * load, delta=0.5)
         self.assertAlmostEqual(figures["efficiency_pct"], 100 * load / (0.150 + 0.0018), delta=0.3)
 
@@ -221,7 +221,7 @@ class Inputs(unittest.TestCase):
 
     def test_short_run_fails(self):
         waves = run()
-        keep = waves["time"] < 5e-6
+        keep = waves["time"] < 4e-6
         write({name: values[keep] for name, values in waves.items()}, os.path.join(self.folder, "quiescent.dat"))
         self.assertEqual(measure.main(["quiescent", "--dir", self.folder]), 2)
 
