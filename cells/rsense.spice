@@ -125,9 +125,4 @@ XMsn REPN vsn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=8 m=2 mult=2 ad=5.8 as
 XRsa VISNS rsb VSS sky130_fd_pr__res_high_po w=2 l=23.38 $ 4 kohm
 XRsb rsb VSS VSS sky130_fd_pr__res_high_po w=2 l=4.92 $ 1 kohm, also returns the clip current
 XMcl rsb vcl VISNS VISNS sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ holds VISNS near VDDH - 1.6 V
-
-cw_visns VISNS VSS 0.05p $ wire load estimate
-cw_gp gp VSS 0.02p $ wire load estimate
-cw_gn gn VSS 0.02p $ wire load estimate
-cw_vcr vcr VSS 0.05p $ wire load estimate
 .ends rsense

@@ -23,5 +23,5 @@ pex: $(PEX)
 
 $(PEX_BUILD)/%.spice: $(LAYOUT_BUILD)/%.gds cells/%.spice layout/merge.py
 	@mkdir -p $(PEX_BUILD)
-	signoff extract signoff/core.toml $*
+	signoff extract layout/extract.toml $*
 	python3 layout/merge.py build/extracted/$*.spice $@
