@@ -21,6 +21,7 @@ xl1 sw1_board vout phase_inductor
 xl2 sw2_board vout phase_inductor
 
 * KLU cut a 2 us run at tt from 113 s to 80 s against the default sparse solver. reltol 2e-3
-* cut another 20% and moved VOUT by at most 2.8 mV against 1e-3.
+* cut another 20% and moved VOUT by at most 2.8 mV against 1e-3. A largest step of 1 ns in
+* place of 0.5 ns saved 5% and moved it by 1.9 mV.
 .options method=gear reltol=2e-3 abstol=1e-9 vntol=1e-5 klu
 .save v(vout) v(venv) v(sw1) v(sw2) v(vddh_src) v(vddl_src) i(vddh) i(vddl) i(vla) i(vl1) i(vl2) v(xdut.c1) v(xdut.c2)

@@ -11,7 +11,7 @@ xload vout 0 pa_load
 
 .control
 set num_threads=1
-tran 0.2n 5u 0 0.5n
+tran 0.2n 5u 0 1n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
