@@ -164,11 +164,14 @@ extraction.
        -25.5 mA at ss, 87.6 and -21.9 mA at ff.
    * - 16
      - Aggregate switching frequency 6.0 MHz at tt in the track run (5.5 at ss, 8.0 at ff) and
-       6.5 MHz in the quiescent run, against "near 10 MHz". The hysteretic loop's delay is
-       about twice the planned 10 ns.
+       6.5 MHz in the quiescent run, against "near 10 MHz". In the full circuit the amplifier
+       current reaches VISNS 9 to 11 ns late, VISNS reaches CM in 3.5 to 3.9 ns, CM reaches C1 and
+       C2 in 0.8 ns and C reaches SW in 1.1 to 1.8 ns, against 10 ns planned for the whole loop.
      - moderate
-     - See the datasheet's fsw_mhz row and the loop delay record in doc/failures.rst.
-     - quiescent and track benches, fsw_mhz.
+     - Not fixed. A capacitor on rsense's cascode gate line and smaller sense mirrors cut the
+       replica-to-CM delay from 22 to 3.4 / 6.6 ns at block level, but full-circuit runs with
+       them did not finish (doc/failures.rst). The datasheet states fsw_mhz against the target.
+     - quiescent and track benches, fsw_mhz. wcmp bench, sense_rise_ns and sense_fall_ns.
    * - 17
      - The bias cell's gate-line capacitors carried fault visibility as their reason.
      - minor
@@ -188,3 +191,50 @@ extraction.
      - serious
      - doc/budget.rst, with the measured share of each line at every corner.
      - track, pm and replica benches.
+
+The compensation of la was then changed from Miller capacitors on the output gates with a
+nulling resistor to capacitors returned to the cascode sources of the folded stage (cascoded
+Miller compensation). A reader who had no part in the change worked cases through it with
+the pm bench and a copy of it that sets the amplifier's DC current, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - 20
+     - 200 pF alone at ff with the amplifier sourcing current, as in the quiescent run (4.8 mA
+       mean): the margin falls from 44.5 degrees at 0 mA to 32.7 degrees at 18 mA, and a 5 mA
+       step rings at 40 MHz for 75 ns. The pm bench held the amplifier near 0 mA.
+     - moderate
+     - The no-load copy of the pm bench sweeps the amplifier current (sinking 5 mA, 0, sourcing 5
+       and 20 mA). Output PMOS at 9.75/0.6 um fingers for a lighter gate, Ccn 4.0 pF, Rzp kept at
+       its shortest length, feed-forward resistors doubled.
+     - pm bench, pm_noload_deg: 54.2 degrees at worst (ff) on the extracted core.
+   * - 21
+     - The planned la fault was not in the configuration. With Ccp at a quarter (a square MIM
+       sized by halving its side), 17 of 18 phase_margin values fail, 27 to 35 degrees.
+     - moderate
+     - tests/faults/miller_quarter.patch, in the cell and the drawing alike, fails phase_margin.
+     - faults check of the sign-off run.
+   * - 22
+     - The first drawing's wiring (946 fF on xp, 1.22 pF on OUT) put the crossover at ss,
+       lashare 0, at 25.0 MHz, on the 25 MHz aim.
+     - minor
+     - The loop nets take the spines nearest their devices (497 fF on xp). The pm bench runs on
+       the extracted core.
+     - pm bench on the extracted core: crossover 27.8 to 28.3 MHz at ss, lashare 0.
+   * - 23
+     - Is the cell still the specification's "two-stage Miller-compensated" amplifier? The gain
+       path is a folded cascode into a class-AB common-source stage, and the capacitors run
+       from the output back to the first stage, whose cascodes carry their current to the
+       second stage's input. It is cascoded Miller compensation, which needs no nulling
+       resistor because the feed-forward path of the right-half-plane zero is gone.
+     - minor
+     - No change to the circuit. The datasheet's block table describes the compensation as
+       built.
+     - Reading of cells/la.spice.

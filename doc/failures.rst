@@ -204,6 +204,37 @@ Inverted loop passed the margin row (replica_pm bench)
    the margin lies between 0 and 180 degrees (45 degrees in benches/loop.py, which the pm bench
    uses). The sweeps start at 1 Hz, below the dominant pole.
 
+No-load margin while the amplifier sources current (pm bench, ff)
+   With 200 pF alone the margin fell from 44.5 degrees at 0 mA to 32.7 degrees with 18 mA
+   sourced, because a non-dominant pair moves toward the crossover as the output PMOS's gm
+   rises. A longer Rzp cost another 8 degrees. The output PMOS is now 100 fingers of 9.75/0.6 um
+   (585 um2 of gate against 1625), Ccn is 4.0 pF and Rzp stays at its shortest length. The pm
+   bench sweeps the amplifier current at no resistive load.
+
+Feed-forward over-weighted by the lighter gate (la_ripple bench, tt and ff)
+   With the 9.75/0.6 um output PMOS the ripple left at the output was 96% at tt and 133% at ff,
+   because the weight is gm2 L / Cgate. The feed-forward resistors were doubled to 144 kohm.
+
+Replica spread at 5 mA after the lighter output PMOS (replica bench, 10 samples, tt)
+   The PMOS replica shrank with the output fingers from 16.25 to 5.85 um2 of gate, and its spread
+   at 5 mA rose from 2.0 to 3.4% (1 sigma). The loop's margin was kept, and replica_mismatch
+   stays open (signoff/pending).
+
+Cascode gate line of rsense swung with every switching cycle (wcmp bench, tt)
+   vcq, a weak diode line loaded by about 2.7 pF of cascode gates, moved 0.66 V in each cycle,
+   which moved the offset current and lagged VISNS by about 5 ns. A 2 pF MIM from vcq to VDDH
+   and smaller PMOS sense mirrors (100/2 um) cut the replica-to-CM delay from 22.5 / 21.0 ns to
+   3.4 / 6.6 ns at block level. Full-circuit runs with that cell did not finish in 35 minutes at
+   tt, with the cause not found, so the change is not in the cell.
+
+Faster NMOS replica loop lost its margin (replica_pm bench, tt)
+   Two and four times the current in the REPN loop amplifier raised its crossover from 18 to 66
+   and 100 MHz, at 44 degrees and at no margin. Not kept.
+
+Clip body on VDDH (replica bench, 80 mA)
+   The clip's body current then bypassed R_S, which moved replica_error by up to -2% for 0.3 ns
+   of delay. Rejected.
+
 stage
 -----
 
@@ -249,6 +280,43 @@ Single-pole amplifier fits (model bench, tt)
 Feed-forward fit at ss (model bench)
    The fit missed by 30% rms, because the feed-forward pole sits near 0.3 MHz at ss against
    1.4 MHz at tt. It is now fitted from the low-frequency level and the -3 dB corner.
+
+Layout
+------
+
+Resistor shorter than Magic allows (core DRC, la)
+   Rzp and Rzn at l = 0.5 um failed Magic's P+ poly.1a, which takes 0.08 um at each end of a
+   res_high_po body as contact and wants 0.35 um between. Both are 0.51 um in the cell and the
+   drawing.
+
+Contact heads of resistor pieces (core extraction, rsense)
+   A resistor drawn in pieces extracts a contact head at each joint (about 160 ohm at w = 2),
+   which made the offset resistors 2.4% high. Every rsense resistor is one body. The
+   feed-forward resistors of la are still drawn in 44 um pieces, about 1.7% high.
+
+MIM plates counted twice (core extraction, fbdiv)
+   Magic adds metal 4 over metal 3 inside every MIM, about 4.2% of its value, and the divider
+   read 1.0% off at ff on the extraction. Cd is 68.3 um, set on the extracted core, for 0.43%
+   at worst.
+
+Extracted fingers slowed every run (pm bench, ff)
+   Magic writes every finger as an instance, about 2,300 in la, and one pm point took 7
+   minutes and 2.6 GB. layout/merge.py merges parallel fingers into one instance with m and
+   mult equal to their count, 71 instances in la, which is what the benches simulate.
+
+Device probes on an extracted cell (replica bench)
+   The replica bench read R_S and the offset branch through device probes, which do not exist
+   once Magic renumbers and splits devices. benches/replica_core.sp reads them through
+   resistor copies driven by controlled sources. Under mismatch sampling the copies and R_S
+   itself draw their own spread, levered by the offset against the net current, so the
+   mismatch record comes from make mismatch on the schematic.
+
+Tap contacts, rpm spacing and via enclosure (core DRC)
+   Contacts in short tap strips lacked the 0.12 um licon.7 enclosure at the strip ends, rpm
+   drawn one per resistor body left 0.6 um against the 0.84 um rpm.2 spacing, and m3 drop ends
+   had 0.06 um of via2 enclosure against 0.065 um. Contacts start 0.12 um in from each end, rpm
+   and psdm are one shape over the resistor row, and m3 reaches 0.2 um past the via centre.
+   fbdiv, with no MOS, also got a p-tap so its substrate is not a floating node.
 
 Benches
 -------
