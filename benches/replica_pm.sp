@@ -55,59 +55,11 @@ let tp = (tvp*tip - 1)/(tvp + tip + 2)
 let tvn = -ac3.v(repn)/ac3.v(repns)
 let tin = (1 + ac4.i(vprbn))/(-ac4.i(vprbn))
 let tn = (tvn*tin - 1)/(tvn + tin + 2)
-let tdbp = db(tp)
-let tphp = 180/pi*cph(tp)
-let tdbn = db(tn)
-let tphn = 180/pi*cph(tn)
 
-* put the low-frequency phase of each loop in [-180, 180)
-let tphp = tphp - 360*floor((tphp[0] + 180)/360)
-let tphn = tphn - 360*floor((tphn[0] + 180)/360)
-
-* first downward unity crossing, interpolated on log frequency
-let f = frequency
-let n = length(f)
-let pmp = 0
-let ugfp = 0
-let pmn = 0
-let ugfn = 0
-let k = 1
-while k < n
-  let k0 = k - 1
-  if (ugfp = 0) & (tdbp[k0] ge 0) & (tdbp[k] lt 0)
-    let x = tdbp[k0]/(tdbp[k0] - tdbp[k])
-    let ugfp = exp(ln(real(f[k0])) + x*(ln(real(f[k])) - ln(real(f[k0]))))/1e6
-    let pmp = 180 + tphp[k0] + x*(tphp[k] - tphp[k0])
-  end
-  if (ugfn = 0) & (tdbn[k0] ge 0) & (tdbn[k] lt 0)
-    let x = tdbn[k0]/(tdbn[k0] - tdbn[k])
-    let ugfn = exp(ln(real(f[k0])) + x*(ln(real(f[k])) - ln(real(f[k0]))))/1e6
-    let pmn = 180 + tphn[k0] + x*(tphn[k] - tphn[k0])
-  end
-  let k = k + 1
-end
-
-* A loop counts only if it is negative at low frequency and crosses unity with a margin between
-* 0 and 180 degrees. Otherwise its margin reads -1, so an inverted or open loop fails the row.
-let lfp = tphp[0]
-let lfn = tphn[0]
-if (abs(lfp) gt 20) | (ugfp = 0) | (pmp le 0) | (pmp ge 180)
-  let pmp = -1
-end
-if (abs(lfn) gt 20) | (ugfn = 0) | (pmn le 0) | (pmn ge 180)
-  let pmn = -1
-end
-let pm = pmp
-if pmn < pmp
-  let pm = pmn
-end
-
-echo "pm_deg = $&pm"
-echo "pm_p_deg = $&pmp"
-echo "pm_n_deg = $&pmn"
-echo "ugf_p_mhz = $&ugfp"
-echo "ugf_n_mhz = $&ugfn"
-echo "lf_phase_p_deg = $&lfp"
-echo "lf_phase_n_deg = $&lfn"
+* figures come from benches/loop.py
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata replica_pm.dat tp tn
 .endc
 .end

@@ -183,8 +183,8 @@ extraction.
        read about 360 degrees less its margin and passed.
      - minor
      - The loop must start within 45 degrees of zero and cross unity with a margin between 0 and
-       180 degrees, or the margin reads 0 (benches/loop.py for pm, with its tests). The replica
-       loops use the same rule in their deck, with 20 degrees.
+       180 degrees, or the margin reads 0 (benches/loop.py, with its tests, for the pm and
+       replica_pm benches).
      - tests/test_loop.py: known two-pole margin, inverted, unstable and sub-unity loops.
    * - 19
      - The project had no error budget.

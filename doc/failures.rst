@@ -200,9 +200,9 @@ Larger NMOS-path mirrors slowed sensing (la_sense bench, 0.5 V)
 
 Inverted loop passed the margin row (replica_pm bench)
    The phase was folded into one turn with no bounds, so an inverted loop read about 360 degrees
-   less its margin. A margin now counts only where the loop starts within 20 degrees of zero and
-   the margin lies between 0 and 180 degrees (45 degrees in benches/loop.py, which the pm bench
-   uses). The sweeps start at 1 Hz, below the dominant pole.
+   less its margin. A margin now counts only where the loop starts within 45 degrees of zero and
+   the margin lies between 0 and 180 degrees (benches/loop.py, which both loop benches use). The
+   sweeps start at 1 Hz, below the dominant pole.
 
 No-load margin while the amplifier sources current (pm bench, ff)
    With 200 pF alone the margin fell from 44.5 degrees at 0 mA to 32.7 degrees with 18 mA
