@@ -31,7 +31,4 @@ xcdone done VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF, holds done low t
 * without them (bias_step bench).
 xcng ngate VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF
 xcpg VDDH pgate sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.2 pF, dominates the pgate wiring and drain load
-
-cw_pgate pgate VSS 40f $ wire load estimate
-cw_ngate ngate VSS 10f $ wire load estimate
 .ends bias

@@ -702,7 +702,44 @@ def la():
     return floor.finish()
 
 
-CELLS = {"la": la, "fbdiv": fbdiv, "rsense": rsense}
+def bias():
+    sizes = {
+        # beta multiplier; xrb stays exactly 1.41 um wide, the width that Magic extracts as
+        # res_high_po_1p41 like the schematic
+        "xn1": (40, 1), "xn2": (40, 1, 4), "xp1": (16, 2), "xp2": (16, 2), "xrb": (1.41, 25),
+        # outputs, each a copy of xp1
+        "xpout": (16, 2),
+        # start-up
+        "xnst": (1, 2), "xpkick": (1, 1), "xnkick": (10, 2), "xpdone": (4, 2),
+        # capacitors
+        "xcdone": (15, 15), "xcng": (20, 20), "xcpg": (40, 40),
+    }
+    floor = Floor("bias", ["VDDH", "VSS", "IREF", "IB_LA", "IB_RS", "IB_WC", "IB_MD1", "IB_MD2", "IB_PC"],
+                  near=["ngate", "pgate"])
+
+    # nmos of the loop and the start-up, with xn1 between the halves of xn2
+    floor.add(mos_band("n", [("VSS", segments(sizes, [
+        ("xn2", "degen", "pgate", "ngate", 2), ("xn1", "VSS", "ngate", "ngate"),
+        ("xn2", "degen", "pgate", "ngate", 2),
+        ("xnkick", "VSS", "kick", "ngate"), ("xnst", "VSS", "pgate", "kick"),
+    ]))]))
+
+    # pmos on VDDH, the loop pair in the middle of its copies
+    outputs = ["IREF", "IB_LA", "IB_RS", "IB_WC", "IB_MD1", "IB_MD2", "IB_PC"]
+    mirror = [("xpout", "VDDH", net, "pgate") for net in outputs]
+    floor.add(mos_band("p", [("VDDH", segments(sizes, mirror[:4] + [
+        ("xp1", "VDDH", "pgate", "pgate"), ("xp2", "VDDH", "ngate", "pgate"),
+    ] + mirror[4:] + [
+        ("xpdone", "VDDH", "done", "pgate"), ("xpkick", "VDDH", "kick", "done"),
+    ]))]), gap=6.0)
+
+    floor.add(res_band([(*sizes["xrb"], "degen", "VSS")]), gap=2.0)
+    floor.add(cap_band([(*sizes["xcdone"], "done", "VSS"), (*sizes["xcng"], "ngate", "VSS"),
+                        (*sizes["xcpg"], "VDDH", "pgate")]), gap=2.0)
+    return floor.finish()
+
+
+CELLS = {"la": la, "fbdiv": fbdiv, "rsense": rsense, "bias": bias}
 
 
 if __name__ == "__main__":

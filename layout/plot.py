@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-CELLS = ["la", "rsense", "fbdiv"]
+CELLS = ["la", "rsense", "fbdiv", "bias"]
 SPACE = 40.0
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44), (86, 20)}
 
