@@ -23,7 +23,7 @@ dcstep ramp: build
 
 # replica mismatch at the cold corner with more samples than the locked row, on the schematic
 mismatch:
-	signoff sim benches/mismatch.toml replica --corner ss --samples 30 --at isrc=5m --at vout=0.5
+	signoff sim benches/schematic.toml replica --corner ss --samples 30 --at isrc=5m --at vout=0.5
 
 plots:
 	python3 doc/plot.py track build/signoff/haytrack.sim.track/spec/track/tt/track.dat doc/track_tt.png

@@ -134,9 +134,10 @@ extraction.
      - Output PMOS at L = 1.6 um, a kit length bin in which the body supplies 59% of the drain
        current at 4.5 V. At 5 mA and 0.5 V the channel carried 2.87 of 7.38 mA.
      - serious
-     - Output PMOS, its replica and the class-AB copy at L = 1 um. Mb3 (3.8 V) at L = 4 um.
-     - la_body bench, body_share_pct at 0.5 V and 5 mA: 61.2% before, 0.19% (tt), 0.05% (ss)
-       and 0.53% (ff) after.
+     - Output PMOS, its replica and the class-AB copy at L = 1 um, then 0.6 um (row 20), both
+       in low-body-current bins. Mb3 (3.8 V) at L = 4 um.
+     - la_body bench (schematic, benches/schematic.toml), body_share_pct at 0.5 V and 5 mA:
+       61.2% before, 0.31% (tt), 0.07% (ss) and 0.97% (ff) now.
    * - 13
      - replica_mismatch read -19.1 to +18.9%. No array passed mult, and the bench counted the
        offset mirror's spread as ratio error.

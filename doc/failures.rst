@@ -182,8 +182,8 @@ Feed-forward weight moved (la_ripple bench, tt)
 
 Output PMOS body current (la_body bench)
    At L = 1.6 um the body supplied 61% of the output PMOS's drain current at 0.5 V and 5 mA (tt).
-   At L = 1 um it supplies 0.05 to 0.53% over the corners. Mb3, with 3.8 V across it, moved from
-   L = 2 to 4 um for the same reason.
+   At L = 1 um it supplied 0.05 to 0.53% over the corners, and at the present 0.6 um 0.07 to
+   0.97%. Mb3, with 3.8 V across it, moved from L = 2 to 4 um for the same reason.
 
 Replica mismatch overstated (replica bench, tt, 10 samples)
    No array passed mult, so each drew the spread of one finger, and the bench subtracted a fixed

@@ -14,7 +14,7 @@ import measure  # noqa: E402
 
 
 def tracking(waves, corner, path):
-    grid, w = measure.resample(waves, (4e-6, 6e-6), 0.5e-9)
+    grid, w = measure.resample(waves, measure.WINDOW, 0.5e-9)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     top.plot(grid * 1e6, 2 * w["v(venv)"], label="2 x VENV")
     top.plot(grid * 1e6, w["v(vout)"], label="VOUT", linewidth=0.8)
@@ -26,13 +26,13 @@ def tracking(waves, corner, path):
     bottom.set_ylabel("mA")
     bottom.set_xlabel("us")
     bottom.legend(loc="upper right")
-    top.set_title(f"track bench, schematic, {corner}")
+    top.set_title(f"track bench, extracted core, {corner}")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
 def overlap(waves, corner, path):
-    grid, w = measure.resample(waves, (5e-6, 6e-6), 0.2e-9)
+    grid, w = measure.resample(waves, (measure.WINDOW[1] - 1e-6, measure.WINDOW[1]), 0.2e-9)
     figure, axes = plt.subplots(3, 1, figsize=(6.4, 4.0), sharex=True)
     axes[0].plot(grid * 1e6, w["v(xdut.c1)"])
     axes[0].set_ylabel("C1 (V)")
@@ -43,7 +43,7 @@ def overlap(waves, corner, path):
     axes[2].set_ylabel("mA")
     axes[2].set_xlabel("us")
     axes[2].legend(loc="upper right")
-    axes[0].set_title(f"overlap bench, 3.2 V output, schematic, {corner}")
+    axes[0].set_title(f"overlap bench, 3.2 V output, extracted core, {corner}")
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 

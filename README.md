@@ -24,34 +24,40 @@ both phases conduct at once, so neither phase's duty cycle stops at 50%.
 
 ## Results
 
-The figures come from one whole `signoff run signoff/haytrack.toml` of this revision, on the
-schematic with estimated wire loads (no block is drawn yet). The datasheet, doc/datasheet.rst,
-has the conditions and the block figures.
+The figures come from one whole `signoff run signoff/haytrack.toml` of this revision. la, fbdiv,
+rsense and bias are drawn (layout/core.py) and every bench simulates their Magic extraction,
+capacitance only. wcmp, mdcr, pcmp, stage and the allocator's kit buffers are not drawn and are
+simulated from their schematics with estimated wire loads, so signoff labels the full-circuit
+rows "met on the schematic". doc/datasheet.rst has the conditions and the block figures.
 
-| row | limit | ss | tt | ff | status |
-|---|---|---|---|---|---|
-| track_tt, track: peak error, 1 MHz sine | 200 mV max | 297 mV | 260 mV | 218 mV | not met, pending |
-| efficiency, same run | 45% min | 74.0% | 69.5% | 62.3% | met |
-| quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 7.39 mA | | met |
-| quiescent_switching | 1 MHz min (tt) | | 6.5 MHz | | met |
-| overlap: both phases on at 3.2 V | 5% min | 49.7% | 34.9% | 21.6% | met |
-| duty_phase1, duty_phase2 | 50 to 95% | 75.4%, 74.3% | 65.7%, 69.3% | 58.4%, 63.1% | met |
-| phase_margin | 50 deg min | 74.7 deg | 79.4 deg | 79.7 deg | met |
-| replica_phase_margin | 45 deg min | | | 50.0 deg | met |
-| startup: reference after a 10 us ramp | 5 uA min | 10.1 uA | 11.3 uA | 16.0 uA | met |
-| replica_error | +-5% | | | worst +2.39% | met |
-| replica_mismatch, mean +- 3 sigma at tt | +-5% | | -19.1 to +18.9% | | not met, pending |
-| allocator_bench, allocator_reset | 0 | | 0, 0 | | met |
-| allocator slack, slow and fast, routed | 0 ns min | 0.201 ns worst | | | met |
-| model rows | | | | | not built, pending |
+| row | limit | ss | tt | ff | source | status |
+|---|---|---|---|---|---|---|
+| track_tt, track: peak error, 1 MHz sine | 200 mV max | 75.2 mV | 65.4 mV | 50.4 mV | track, extracted core | met |
+| efficiency, same run | 45% min | 71.8% | 68.2% | 60.6% | track, extracted core | met |
+| quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 8.11 mA | | quiescent, extracted core | met |
+| quiescent_switching | 1 MHz min (tt) | | 6.5 MHz | | quiescent, extracted core | met |
+| overlap: both phases on at 3.2 V | 5% min | 48.8% | 34.1% | 22.3% | overlap, extracted core | met |
+| duty_phase1, duty_phase2 | 50 to 95% | 73.0%, 75.7% | 69.0%, 65.1% | 58.5%, 63.7% | overlap, extracted core | met |
+| phase_margin | 50 deg min | 81.5 deg | 75.8 deg | 67.3 deg | pm, extracted core | met |
+| replica_phase_margin | 45 deg min | | 47.1 deg | | replica_pm, extracted core, worst of all corners | met |
+| startup: reference after a 10 us ramp | 5 uA min | 10.1 uA | 11.3 uA | 16.0 uA | startup | met |
+| replica_error | +-5% | | | worst +3.69% | replica, extracted core | met |
+| replica_mismatch, mean +- 3 sigma at tt | +-5% | | -9.9 to +10.4% | | replica, schematic (make mismatch's bench) | not met, pending |
+| core_replica_error | +-5% | | | worst +3.78% | signoff/core.toml, extracted core | met |
+| allocator_bench, allocator_reset | 0 | | 0, 0 | | Verilator, Icarus | met |
+| allocator slack, slow and fast, routed | 0 ns min | 0.201 ns worst | | | flow | met |
+| model rows | | | | | | not built, pending |
 
-The worst of each corner is given. signoff/pending lists every open row with its reason and
-best figure, and the parts not built yet: the drawn core and two of the planted faults.
+The worst of each corner is given. signoff/pending lists every open row with its reason, its
+attempts and its best figure. The replica_mismatch row of the whole run reads the extracted core
+through resistor copies, which cannot follow a mismatch sample (-34 to +32%); the figure above
+is the schematic run with device probes. doc/budget.rst splits the tracking error among its
+sources, and doc/design_review.rst keeps the review table.
 
-A full-circuit run of 6 us takes 9 min 43 s on one thread at tt (track bench), over
-the 5 minutes planned. The overlap run at ss takes 13 min 54 s alone and over 20 minutes while
-the whole run loads every core. The whole signoff run took 23 minutes on 8 cores (bash .ci/run
-on a clean clone). Long sweeps are make targets, recorded in doc/sweeps.rst.
+A full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and two envelope
+cycles) takes 5 min 23 s at tt and 5 min 1 s at ss on one thread (track bench, two runs at
+once), against 5 minutes planned. The whole signoff run, faults included, and the core's run are
+timed by .ci/run on a clean clone. Long sweeps are make targets, recorded in doc/sweeps.rst.
 
 ## Pins
 
@@ -74,8 +80,9 @@ on a clean clone). Long sweeps are make targets, recorded in doc/sweeps.rst.
 | benches/ | ngspice decks, the board models and the waveform measurements |
 | model/ | real-number SystemVerilog model and its characterisation |
 | flow/ | OpenROAD configuration, SDC and the flow script of the allocator |
+| layout/ | klayout.db script of the drawn core, its extraction rules and the finger merge |
 | tests/ | allocator bench and reset test, measurement tests, planted faults |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations (haytrack.toml, core.toml), the locked limits and the pending list |
 | doc/ | datasheet, design review, design failures |
 
 ## Set-up and use
@@ -87,9 +94,13 @@ specification. Only a last line of SIGNOFF PASS from `signoff run` is signed off
 means that every failed item stands on signoff/pending with its reason.
 
 ```
-make track            # builds the allocator library, runs the tracking bench at tt
+make track            # builds the allocator library and the extracted core, runs the tracking bench at tt
 bash .ci/run          # installs what is missing and runs the test command, make test
 ```
 
-`make test` runs the measurement tests, prints signoff/pending and runs `signoff run` whole on
-each configuration in signoff/. `make track CORNER=ss` runs the tracking bench at another corner.
+`make build` makes the allocator's cosimulation library, the model, the core's GDS (make layout)
+and the merged extraction that the benches simulate (make pex, through `signoff extract`).
+`make test` runs the unit tests, prints signoff/pending and runs `signoff run` whole on each
+configuration in signoff/. `make track CORNER=ss` runs the tracking bench at another corner, and
+`make mismatch` the 30-sample replica run at ss. The datasheet's plots need matplotlib
+(`make plots`), which CI does not install.
