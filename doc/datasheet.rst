@@ -6,17 +6,20 @@ amplifier holds VOUT = 2 x VENV and two hysteretic phases, allocated so that bot
 once, carry the bulk of the load current through off-chip 10 uH inductors. It runs from VDDH of
 4.5 to 5.5 V and VDDL of 1.62 to 1.98 V over -30 to 85 C on SKY130 g5v0d10v5 devices.
 
-Every figure below comes from the schematic with estimated wire loads, since no block is drawn
-yet. Unless a row says otherwise it comes from one whole `signoff run signoff/haytrack.toml` of
-this revision, at the corners tt (5.0 V, 1.8 V, 27 C), ss (4.5 V, 1.62 V, -30 C, resistors and
-capacitors high) and ff (5.5 V, 1.98 V, 85 C, low). The model figures are not measured yet.
+la, fbdiv, rsense and bias are drawn by layout/core.py, and every figure that involves them
+comes from their Magic extraction (capacitance only, parallel fingers merged by layout/merge.py).
+wcmp, mdcr, pcmp, stage and the allocator's buffers are simulated from their schematics with
+estimated wire loads. Unless a row says otherwise a figure comes from one whole
+`signoff run signoff/haytrack.toml` of this revision, at the corners tt (5.0 V, 1.8 V, 27 C), ss
+(4.5 V, 1.62 V, -30 C, resistors and capacitors high) and ff (5.5 V, 1.98 V, 85 C, low). The model
+figures are not measured yet.
 
 Conditions
 ----------
 
 The load is 50 ohm in parallel with 200 pF. Each phase inductor is 10 uH with a DCR of 1.0 ohm
 and 12.98 kohm across it (Q = 20 at 10 MHz). VENV is driven through 50 ohm. The full-circuit
-benches ramp both supplies in 1 us, raise EN at 1 us and measure over 4 to 6 us.
+benches ramp both supplies in 1 us, raise EN at 1 us and measure over 3 to 5 us.
 
 Tracking and efficiency
 -----------------------
@@ -33,67 +36,88 @@ Tracking and efficiency
      - source
    * - peak tracking error
      - 1 MHz sine, 0.25 to 1.8 V
-     - 297 mV
-     - 260 mV
-     - 218 mV
+     - 71.6 mV
+     - 64.6 mV
+     - 49.8 mV
      - 200 mV max
-     - track bench, schematic (not met)
+     - track bench (error_peak_mv), extracted core
    * - efficiency
      - same run
-     - 74.0%
-     - 69.5%
-     - 62.3%
+     - 72.3%
+     - 68.2%
+     - 61.1%
      - 45% min
-     - track bench, schematic
+     - track bench (efficiency_pct), extracted core
    * - ripple at VOUT
      - same run, left after the envelope's first five harmonics
-     - 129 mV
-     - 124 mV
-     - 82 mV
+     - 10.3 mV
+     - 12.9 mV
+     - 10.3 mV
      - 40 mV budget
-     - track bench, schematic
+     - track bench (ripple_mv), extracted core
    * - aggregate switching frequency
      - same run
-     - 5.5 MHz
      - 6.0 MHz
-     - 8.0 MHz
-     -
-     - track bench, schematic
+     - 6.0 MHz
+     - 7.0 MHz
+     - near 10 MHz (not met)
+     - track bench (fsw_mhz), extracted core
    * - amplifier peak current
      - same run
-     - 20.4 mA
-     - 13.1 mA
-     - 13.1 mA
+     - 22.6 mA
+     - 15.8 mA
+     - 15.5 mA
      -
-     - track bench, schematic
+     - track bench (la_peak_ma), extracted core
+   * - error at the envelope fundamental
+     - same run
+     - 61.6 mV
+     - 57.3 mV
+     - 44.2 mV
+     - 80 mV budget
+     - track bench (lag_mv), extracted core
+   * - largest difference of the phase currents
+     - same run
+     - 50.7 mA
+     - 68.7 mA
+     - 100.2 mA
+     -
+     - track bench (phase_gap_peak_ma), extracted core
+   * - most negative phase current
+     - same run
+     - -17.4 mA
+     - -20.3 mA
+     - -36.5 mA
+     -
+     - track bench (phase_min_ma), extracted core
    * - phase ripple returned by the amplifier
      - same run, loop and feed-forward together
-     - 92%
-     - 88%
-     - 93%
+     - 101%
+     - 100%
+     - 100%
      -
-     - track bench, schematic
+     - track bench (ripple_returned_pct), extracted core
    * - quiescent supply current
      - VOUT = 2 V, 200 pF only, switching
      -
-     - 7.39 mA
+     - 8.04 mA
      -
      - 10 mA max at tt
-     - quiescent bench, schematic
+     - quiescent bench (iq_ma), extracted core
    * - switching frequency, quiescent
      - same run
      -
-     - 6.5 MHz
+     - 6.0 MHz
      -
      - 1 MHz min
-     - quiescent bench, schematic
+     - quiescent bench (fsw_mhz), extracted core
    * - amplifier mean current, quiescent
      - same run
      -
-     - 0.88 mA
+     - 1.30 mA
      -
      -
-     - quiescent bench, schematic
+     - quiescent bench (la_mean_ma), extracted core
 
 .. image:: track_tt.png
 
@@ -112,25 +136,25 @@ Phase allocation
      - source
    * - both phases on
      - 3.2 V DC output, 50 ohm
-     - 49.7%
-     - 34.9%
-     - 21.6%
+     - 48.9%
+     - 34.2%
+     - 22.2%
      - 5% min
-     - overlap bench, schematic
+     - overlap bench (both_on_pct), extracted core
    * - C1 duty
      - same run
-     - 75.4%
-     - 65.7%
-     - 58.4%
+     - 73.1%
+     - 69.0%
+     - 58.1%
      - 50 to 95%
-     - overlap bench, schematic
+     - overlap bench (duty1_pct), extracted core
    * - C2 duty
      - same run
-     - 74.3%
-     - 69.3%
-     - 63.1%
+     - 75.8%
+     - 65.2%
+     - 64.2%
      - 50 to 95%
-     - overlap bench, schematic
+     - overlap bench (duty2_pct), extracted core
    * - allocator bench failures
      - 3910 checks
      - 
@@ -170,66 +194,96 @@ Stability, start-up and sensing
 
    * - parameter
      - condition
-     - worst
-     - where
+     - ss
+     - tt
+     - ff
      - limit
      - source
-   * - amplifier phase margin
+   * - amplifier phase margin (pm_deg)
      - 50 ohm and 200 pF, vout 0.5, 2.05, 3.6 V, lashare 0 and 1
-     - 74.7 deg
-     - ss, lashare 1, 2.05 V
+     - 81.4 deg
+     - 75.7 deg
+     - 67.2 deg
      - 50 deg min
-     - pm bench, schematic
-   * - amplifier phase margin, no resistive load
-     - 200 pF only
-     - 51.2 deg
-     - ss, lashare 1, 0.5 V
-     -
-     - pm bench, schematic
-   * - loop crossover at the window current
+     - pm bench, extracted core
+   * - phase margin, no resistive load (pm_noload_deg)
+     - 200 pF only, amplifier sinking 5 mA to sourcing 20 mA
+     - 73.8 deg
+     - 67.5 deg
+     - 53.0 deg
+     - 45 deg aimed
+     - pm bench, extracted core
+   * - loop crossover at the window current (ugf_mhz)
      - lashare 0
-     - 11.2 MHz
-     - ff, 3.6 V
-     - 20 MHz budget
-     - pm bench, schematic
-   * - closed-loop output impedance at 8 MHz
-     -
-     - 16.7 ohm
-     - ff, lashare 0, 3.6 V
-     -
-     - pm bench, schematic
+     - 28.3 MHz
+     - 28.6 MHz
+     - 35.7 MHz
+     - 25 MHz aimed
+     - pm bench, extracted core
+   * - loop gain at 1 MHz (gain_1mhz)
+     - every vout and lashare
+     - 20.3
+     - 26.4
+     - 32.6
+     - 18 aimed
+     - pm bench, extracted core
+   * - closed-loop output impedance at 8 MHz (zout_8mhz_ohm)
+     - every vout and lashare
+     - 2.14 ohm
+     - 2.19 ohm
+     - 1.83 ohm
+     - 6 ohm aimed
+     - pm bench, extracted core
+   * - divider flatness, 2 FB/OUT from 0.1 to 3 MHz (div_gain_err_pct, div_phase_deg)
+     - envelope driven
+     - 0.44%, 0.41 deg
+     - 0.19%, 0.33 deg
+     - 0.36%, 0.27 deg
+     - 0.5%, 1 deg aimed
+     - pm bench, extracted core
    * - replica loop phase margin
      - isrc 5 and 80 mA, three output levels
-     - 50.0 deg
-     - ff, 80 mA, 2.05 V
+     -
+     - 47.8 deg
+     -
      - 45 deg min
-     - replica_pm bench, schematic
+     - replica_pm bench, extracted core, worst of all corners (tt, 80 mA, 2.05 V)
    * - bias reference 10 us after a 10 us ramp
      -
-     - 10.1 uA
-     - ss (11.3 tt, 16.0 ff)
+     - 10.2 uA
+     - 11.5 uA
+     - 16.3 uA
      - 5 uA min
-     - startup bench, schematic
+     - startup bench, extracted bias
    * - replica current-ratio error
      - 5, 20, 80 mA at 0.5, 2.05, 3.6 V
-     - +2.39%
-     - ff, 80 mA, 0.5 V (least -1.48%)
+     - -2.57% worst
+     -
+     - +3.78% worst
      - +-5%
-     - replica bench, schematic
+     - replica bench, extracted core
    * - replica ratio error, mean +- 3 sigma
-     - 10 mismatch samples at tt
-     - -19.1%
-     - 5 mA, 0.5 V (greatest +18.9%)
+     - 10 mismatch samples at tt, 5 and 80 mA, 0.5 and 3.6 V
+     -
+     - -11.0 to +10.4%
+     -
      - +-5%
-     - replica bench, schematic (not met)
+     - replica bench on the schematic with device probes (benches/schematic.toml), not met
+   * - output PMOS body current share (body_share_pct)
+     - VOUT 0.5 V, 5 mA
+     - 0.07%
+     - 0.31%
+     - 0.97%
+     -
+     - la_body bench, schematic
 
 Offset and gain figures are untrimmed.
 
 Block figures
 -------------
 
-These come from each block's own bench at tt, with IB = 12 uA from a bench source, run while the
-blocks were designed. They are not part of the signoff run.
+These come from each block's own bench at tt, with IB from the bias cell and la, fbdiv, rsense
+and bias extracted. The whole signoff run does not run them, because no row reads them.
 
 .. list-table::
    :header-rows: 1
@@ -238,29 +292,41 @@ blocks were designed. They are not part of the signoff run.
      - figure
      - tt
      - source
+   * - la
+     - ripple left at the output by the feed-forward, 5 / 10 / 15 MHz
+     - 16.5 / 15.9 / 17.6%
+     - la_ripple bench
    * - wcmp
-     - thresholds from V0
-     - +25.1 / -174.4 mV (+0.50 / -3.49 mA)
+     - window in net amplifier current
+     - +0.49 / -3.29 mA (3.78 mA)
      - wcmp bench
    * - wcmp
-     - delay at 50 mV overdrive, rise / fall
-     - 1.94 / 1.52 ns
+     - delay from VISNS to CM, rise / fall
+     - 3.24 / 2.04 ns
+     - wcmp bench
+   * - rsense and wcmp
+     - delay from replica current to CM, rise / fall
+     - 18.0 / 23.5 ns
+     - wcmp bench
+   * - wcmp
+     - supply current
+     - 397 uA
      - wcmp bench
    * - mdcr
      - gain at VOUT 0.5 / 3.6 V
-     - 5.10 / 5.23 V/A
+     - 5.07 / 5.17 V/A
      - mdcr bench
    * - mdcr
-     - bandwidth
-     - 32.0 MHz
+     - bandwidth, delay
+     - 31.6 MHz, 6.2 ns
      - mdcr bench
    * - pcmp
      - DUTY threshold with CMH high / low
-     - 2.100 / 2.600 V
+     - 2.101 / 2.601 V
      - pcmp bench
    * - pcmp
      - LT delay, rise / fall
-     - 7.5 / 7.3 ns
+     - 7.57 / 7.28 ns
      - pcmp bench
    * - stage
      - C to SW delay, rise / fall
@@ -271,6 +337,41 @@ blocks were designed. They are not part of the signoff run.
      - 1.55 / 1.62 ns
      - stage bench
    * - bias
+     - IB_LA deviation under a 0.5 V VDDH step in 5 ns (ss, tt, ff)
+     - 27.9 / 21.6 / 17.4%
+     - bias_step bench
+   * - bias
      - supply current with its seven outputs
-     - 101 uA
+     - 102 uA
      - startup bench
+
+The aggregate switching frequency is 6.0 to 7.0 MHz in the track run and 6.0 MHz in the
+quiescent run, below the specification's "near 10 MHz". The hysteretic loop's delay sets it:
+the replica current reaches CM 18 to 23 ns late against the 10 ns planned for the whole loop.
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - checks
+   * - la
+     - 148,470 um2
+     - DRC clean in KLayout and Magic, LVS match in netgen
+   * - rsense
+     - 138,950 um2
+     - DRC clean in KLayout and Magic, LVS match in netgen
+   * - fbdiv
+     - 20,680 um2
+     - DRC clean in KLayout and Magic, LVS match in netgen
+   * - bias
+     - 14,023 um2
+     - DRC clean in KLayout and Magic, LVS match in netgen
+
+Figures from `signoff run signoff/core.toml`. The extracted wiring on the loop nets of la is 497 fF
+on xp, 252 fF on xn and about 480 fF on OUT without the MIM plates.
+
+.. image:: core_layout.png

@@ -119,17 +119,17 @@ extraction.
      - serious
      - First stage at 768 uA, output PMOS at 1625/1 um, compensation returned to the cascode
        sources, feed-forward at full weight.
-     - pm bench: crossover 25.7 to 33.1 MHz at the window current, output impedance at most
-       4.0 ohm at 8 MHz. track bench: 81.8, 81.1 and 68.8 mV at tt, ss and ff, lag_mv 48 to
-       66 mV, ripple_mv 18 to 22 mV.
+     - pm bench on the extracted core: crossover 28.3 to 37.4 MHz at the window current, output
+       impedance at most 2.2 ohm at 8 MHz. track bench on the extracted core: 64.6, 71.6 and
+       49.8 mV at tt, ss and ff, lag_mv 44 to 62 mV, ripple_mv 10 to 13 mV.
    * - 11
      - ac run at tt: 2 FB/OUT is 1.022 at +2.1 degrees at 1 MHz, a doublet near 1.4 MHz that makes
        about a third of the 1 MHz error.
      - serious
      - Divider capacitors of 9.8 pF, sized against the resistors' and the input pair's own
        capacitance.
-     - pm bench, div_gain_err_pct and div_phase_deg from 0.1 to 3 MHz: at most 0.40% and 0.44
-       degrees over the corners.
+     - pm bench on the extracted core, div_gain_err_pct and div_phase_deg from 0.1 to 3 MHz: at
+       most 0.44% and 0.41 degrees over the corners.
    * - 12
      - Output PMOS at L = 1.6 um, a kit length bin in which the body supplies 59% of the drain
        current at 4.5 V. At 5 mA and 0.5 V the channel carried 2.87 of 7.38 mA.
@@ -161,8 +161,8 @@ extraction.
      - No change in this revision. Zero-current turn-off of the low side would take the idle
        phase out of forced continuous conduction, which the mdcr sensors, LT and the window
        placement assume. Efficiency meets its row with 17 points of margin.
-     - track bench, phase_gap_peak_ma and phase_min_ma: 73.5 mA and -14.4 mA at tt, 62.4 and
-       -25.5 mA at ss, 87.6 and -21.9 mA at ff.
+     - track bench, phase_gap_peak_ma and phase_min_ma: 68.7 mA and -20.3 mA at tt, 50.7 and
+       -17.4 mA at ss, 100.2 and -36.5 mA at ff.
    * - 16
      - Aggregate switching frequency 6.0 MHz at tt in the track run (5.5 at ss, 8.0 at ff) and
        6.5 MHz in the quiescent run, against "near 10 MHz". In the full circuit the amplifier
@@ -172,7 +172,8 @@ extraction.
      - Not fixed. A capacitor on rsense's cascode gate line and smaller sense mirrors cut the
        replica-to-CM delay from 22 to 3.4 / 6.6 ns at block level, but full-circuit runs with
        them did not finish (doc/failures.rst). The datasheet states fsw_mhz against the target.
-     - quiescent and track benches, fsw_mhz. wcmp bench, sense_rise_ns and sense_fall_ns.
+     - fsw_mhz: 6.0, 6.0 and 7.0 MHz in the track runs at tt, ss and ff, 6.0 MHz in the
+       quiescent run. wcmp bench: 18.0 / 23.5 ns from replica current to CM at tt.
    * - 17
      - The bias cell's gate-line capacitors carried fault visibility as their reason.
      - minor
@@ -215,7 +216,7 @@ the pm bench and a copy of it that sets the amplifier's DC current, on the schem
      - The no-load copy of the pm bench sweeps the amplifier current (sinking 5 mA, 0, sourcing 5
        and 20 mA). Output PMOS at 9.75/0.6 um fingers for a lighter gate, Ccn 4.0 pF, Rzp kept at
        its shortest length, feed-forward resistors doubled.
-     - pm bench, pm_noload_deg: 54.2 degrees at worst (ff) on the extracted core.
+     - pm bench, pm_noload_deg: 53.0 degrees at worst (ff) on the extracted core.
    * - 21
      - The planned la fault was not in the configuration. With Ccp at a quarter (a square MIM
        sized by halving its side), 17 of 18 phase_margin values fail, 27 to 35 degrees.
@@ -228,7 +229,7 @@ the pm bench and a copy of it that sets the amplifier's DC current, on the schem
      - minor
      - The loop nets take the spines nearest their devices (497 fF on xp). The pm bench runs on
        the extracted core.
-     - pm bench on the extracted core: crossover 27.8 to 28.3 MHz at ss, lashare 0.
+     - pm bench on the extracted core: crossover 28.3 to 28.8 MHz at ss, lashare 0.
    * - 23
      - Is the cell still the specification's "two-stage Miller-compensated" amplifier? The gain
        path is a folded cascode into a class-AB common-source stage, and the capacitors run

@@ -2,7 +2,8 @@ Long runs
 =========
 
 These runs take longer than CI allows, so they are make targets and their results are recorded
-here, failures included. benches/sweeps.toml holds their benches.
+here, failures included. benches/sweeps.toml holds their benches, and benches/schematic.toml
+the replica bench with device probes.
 
 .. list-table::
    :header-rows: 1
@@ -19,10 +20,7 @@ here, failures included. benches/sweeps.toml holds their benches.
      - full circuit, VENV ramped from 0.9 to 1.6 V in 8 us, ss and ff
      - Not run yet.
    * - make mismatch
-     - replica bench at ss, 5 mA and 0.5 V, 30 mismatch samples
-     - Not run yet.
-   * - make mdcr-pair
-     - two mdcr with bias, pcmp and two stages, VOUT a 1 MHz sine, tt, ss and ff
-     - Run while mdcr was designed: zero-current level 1.736 to 1.779 V at tt, gain 5.05 and
-       5.02 V/A, tracking error 4.3 and 4.6 mA, LT never wrong where the phase currents differ
-       by more than 15 mA (ss and ff in doc/failures.rst).
+     - replica bench on the schematic with device probes, ss, 5 mA and 0.5 V, 30 mismatch
+       samples
+     - -10.3 to +10.7% (mean +- 3 sigma), against +-5%. The la replicas carry most of the
+       spread (signoff/pending).

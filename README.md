@@ -32,25 +32,25 @@ rows "met on the schematic". doc/datasheet.rst has the conditions and the block 
 
 | row | limit | ss | tt | ff | source | status |
 |---|---|---|---|---|---|---|
-| track_tt, track: peak error, 1 MHz sine | 200 mV max | 75.2 mV | 65.4 mV | 50.4 mV | track, extracted core | met |
-| efficiency, same run | 45% min | 71.8% | 68.2% | 60.6% | track, extracted core | met |
-| quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 8.11 mA | | quiescent, extracted core | met |
-| quiescent_switching | 1 MHz min (tt) | | 6.5 MHz | | quiescent, extracted core | met |
-| overlap: both phases on at 3.2 V | 5% min | 48.8% | 34.1% | 22.3% | overlap, extracted core | met |
-| duty_phase1, duty_phase2 | 50 to 95% | 73.0%, 75.7% | 69.0%, 65.1% | 58.5%, 63.7% | overlap, extracted core | met |
-| phase_margin | 50 deg min | 81.5 deg | 75.8 deg | 67.3 deg | pm, extracted core | met |
-| replica_phase_margin | 45 deg min | | 47.1 deg | | replica_pm, extracted core, worst of all corners | met |
-| startup: reference after a 10 us ramp | 5 uA min | 10.1 uA | 11.3 uA | 16.0 uA | startup | met |
-| replica_error | +-5% | | | worst +3.69% | replica, extracted core | met |
+| track_tt, track: peak error, 1 MHz sine | 200 mV max | 71.6 mV | 64.6 mV | 49.8 mV | track, extracted core | met |
+| efficiency, same run | 45% min | 72.3% | 68.2% | 61.1% | track, extracted core | met |
+| quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 8.04 mA | | quiescent, extracted core | met |
+| quiescent_switching | 1 MHz min (tt) | | 6.0 MHz | | quiescent, extracted core | met |
+| overlap: both phases on at 3.2 V | 5% min | 48.9% | 34.2% | 22.2% | overlap, extracted core | met |
+| duty_phase1, duty_phase2 | 50 to 95% | 73.1%, 75.8% | 69.0%, 65.2% | 58.1%, 64.2% | overlap, extracted core | met |
+| phase_margin | 50 deg min | 81.4 deg | 75.7 deg | 67.2 deg | pm, extracted core | met |
+| replica_phase_margin | 45 deg min | | 47.8 deg | | replica_pm, extracted core, worst of all corners | met |
+| startup: reference after a 10 us ramp | 5 uA min | 10.2 uA | 11.5 uA | 16.3 uA | startup, extracted bias | met |
+| replica_error | +-5% | -2.57% worst | | +3.78% worst | replica, extracted core | met |
 | replica_mismatch, mean +- 3 sigma at tt | +-5% | | -9.9 to +10.4% | | replica, schematic (make mismatch's bench) | not met, pending |
-| core_replica_error | +-5% | | | worst +3.78% | signoff/core.toml, extracted core | met |
+| core_replica_error | +-5% | -2.57% worst | | +3.78% worst | signoff/core.toml, extracted core | met |
 | allocator_bench, allocator_reset | 0 | | 0, 0 | | Verilator, Icarus | met |
 | allocator slack, slow and fast, routed | 0 ns min | 0.201 ns worst | | | flow | met |
 | model rows | | | | | | not built, pending |
 
 The worst of each corner is given. signoff/pending lists every open row with its reason, its
 attempts and its best figure. The replica_mismatch row of the whole run reads the extracted core
-through resistor copies, which cannot follow a mismatch sample (-34 to +32%); the figure above
+through resistor copies, which cannot follow a mismatch sample (-35.5 to +33.1%); the figure above
 is the schematic run with device probes. doc/budget.rst splits the tracking error among its
 sources, and doc/design_review.rst keeps the review table.
 
