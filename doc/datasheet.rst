@@ -121,6 +121,8 @@ Tracking and efficiency
 
 .. image:: track_tt.png
 
+Track bench at tt from the whole signoff run, with the core extracted (made by doc/plot.py).
+
 Phase allocation
 ----------------
 
@@ -185,6 +187,8 @@ Phase allocation
      - flow bench
 
 .. image:: overlap_tt.png
+
+Overlap bench at tt from the same run (made by doc/plot.py).
 
 Stability, start-up and sensing
 -------------------------------
@@ -375,3 +379,5 @@ Figures from `signoff run signoff/core.toml`. The extracted wiring on the loop n
 on xp, 252 fF on xn and about 480 fF on OUT without the MIM plates.
 
 .. image:: core_layout.png
+
+la, rsense, fbdiv and bias as layout/core.py draws them (made by layout/plot.py).
