@@ -34,7 +34,8 @@ the run that shows the fix and, where that run exists, its figure.
        current moves the way Cm asks in every state.
      - Allocator bench cases with DUTY toggled under a held Cm (in the 3910 checks above). pcmp
        bench of the threshold shift. la_peak_ma of the track bench: 20.4 mA at ss, 13.1 mA at tt,
-       13.1 mA at ff. A slow envelope ramp through VDDH/2 (make ramp), not run yet.
+       13.1 mA at ff (first cut). make ramp, a slow envelope ramp through VDDH/2 with the core
+       extracted: amplifier peak 14.4 mA at ss and 14.5 mA at ff, phase peak 98 mA.
    * - 3
      - Track bench near 2 V. The amplifier's closed-loop output impedance is inductive above its
        dominant pole, about 0.27 uH at the window current, and steps VOUT by that inductance times
@@ -154,7 +155,7 @@ extraction.
        its consumer's input device.
      - pm, replica_pm and replica benches at every corner.
    * - 15
-     - Track bench at tt: with DUTY low and Cm held high only the lead phase conducts, and the
+     - Track bench at tt: with DUTY low and Cm held high only the LEAD phase conducts, and the
        other's low side carries its current from +10 to -16 mA. The phases differed by up to
        108 mA.
      - moderate

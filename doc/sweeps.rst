@@ -17,8 +17,10 @@ the replica bench with device probes.
      - Did not finish. ngspice had not reached 12 us after 40 minutes on one thread, so no
        figure exists yet. The step through VDDH/2 is still shown only by the pcmp thresholds.
    * - make ramp
-     - full circuit, VENV ramped from 0.9 to 1.6 V in 8 us, ss and ff
-     - Not run yet.
+     - full circuit, VENV ramped from 0.9 to 1.6 V in 8 us, ss and ff, core extracted
+     - Amplifier peak 14.4 mA (ss) and 14.5 mA (ff), phase peak 97.4 and 97.8 mA, tracking
+       error peak 14.0 and 12.7 mV. No lock-up while VOUT crosses VDDH/2. Both corners took
+       26 min 46 s on two cores.
    * - make mismatch
      - replica bench on the schematic with device probes, ss, 5 mA and 0.5 V, 30 mismatch
        samples
