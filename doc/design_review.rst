@@ -155,7 +155,7 @@ extraction.
        its consumer's input device.
      - pm, replica_pm and replica benches at every corner.
    * - 15
-     - Track bench at tt: with DUTY low and Cm held high only the LEAD phase conducts, and the
+     - Track bench at tt: with DUTY low and Cm held high only phase LEAD conducts, and the
        other's low side carries its current from +10 to -16 mA. The phases differed by up to
        108 mA.
      - moderate
