@@ -62,8 +62,8 @@ XRzn ccn OUT VSS sky130_fd_pr__res_high_po w=2 l=0.51
 * OUT enters the mirror side of the fold through two copies of a switch-node branch, so the gate
 * integrates V(SW1) + V(SW2) - 2 VOUT and the envelope does not leak into the ripple path.
 * The weight is gm2 L / Cgate, with the output gates alone at xp because the miller current
-* returns through the cascodes. The la_ripple bench leaves 3% (tt), 10% (ss) and 18% (ff) of
-* the inductor ripple at 10 MHz, and 10 to 26% at 5 MHz.
+* returns through the cascodes. On the extracted core the la_ripple bench leaves 16 to 18% of
+* the inductor ripple at 5 to 15 MHz (tt).
 XCf1 RFF1 f1 sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5 $ 6.6 pF
 XRf1 f1 xp VSS sky130_fd_pr__res_high_po w=1 l=440 $ 144 kohm
 XCf2 RFF2 f2 sky130_fd_pr__cap_mim_m3_1 w=57.5 l=57.5
