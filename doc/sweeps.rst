@@ -12,10 +12,11 @@ the replica bench with device probes.
      - run
      - result
    * - make dcstep
-     - full circuit, DC output stepped from 2.24 to 2.70 V in six steps of 1.5 us (12 us), tt,
-       schematic
-     - Did not finish. ngspice had not reached 12 us after 40 minutes on one thread, so no
-       figure exists yet. The step through VDDH/2 is still shown only by the pcmp thresholds.
+     - full circuit, DC output stepped from 2.24 to 2.70 V in six steps of 1.5 us (12 us), tt
+     - With the core extracted: the worst phase current is 41.4 mA (at 2.70 V), so no step
+       runs away through VDDH/2. The phases switch at 18.0 MHz in the five steps from 2.24 to
+       2.61 V and at 4.0 MHz at 2.70 V. The run took 30 min 28 s on one thread. An earlier
+       revision's run had not reached 12 us after 40 minutes.
    * - make ramp
      - full circuit, VENV ramped from 0.9 to 1.6 V in 8 us, ss and ff, core extracted
      - Amplifier peak 14.4 mA (ss) and 14.5 mA (ff), phase peak 97.4 and 97.8 mA, tracking
