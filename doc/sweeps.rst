@@ -15,7 +15,7 @@ the replica bench with device probes.
      - full circuit, DC output stepped from 2.24 to 2.70 V in six steps of 1.5 us (12 us), tt
      - With the core extracted: the worst phase current is 41.4 mA (at 2.70 V), so no step
        runs away through VDDH/2. The phases switch at 18.0 MHz in the five steps from 2.24 to
-       2.61 V and at 4.0 MHz at 2.70 V. The run took 30 min 28 s on one thread. An earlier
+       2.54 V and at 4.0 MHz at 2.70 V. The run took 30 min 28 s on one thread. An earlier
        revision's run had not reached 12 us after 40 minutes.
    * - make ramp
      - full circuit, VENV ramped from 0.9 to 1.6 V in 8 us, ss and ff, core extracted
