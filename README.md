@@ -55,9 +55,13 @@ is the schematic run with device probes. doc/budget.rst splits the tracking erro
 sources, and doc/design_review.rst keeps the review table.
 
 A full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and two envelope
-cycles) takes 5 min 23 s at tt and 5 min 1 s at ss on one thread (track bench, two runs at
-once), against 5 minutes planned. The whole signoff run, faults included, and the core's run are
-timed by .ci/run on a clean clone. Long sweeps are make targets, recorded in doc/sweeps.rst.
+cycles) takes 4 min 30 s at tt on one thread of an otherwise quiet machine (track bench, core
+extracted), against 5 minutes planned. Inside the whole run, where every core is busy, the
+full-circuit runs took 7 min 20 s to 11 min 54 s each. bash .ci/run on a clean clone took
+30 min 33 s on 8 cores: the build with the core's layout and extraction, the unit tests,
+`signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/haytrack.toml` (SIGNOFF
+OPEN, the open rows all on signoff/pending) with its three planted faults caught.
+Long sweeps are make targets, recorded in doc/sweeps.rst.
 
 ## Pins
 
