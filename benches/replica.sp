@@ -1,14 +1,12 @@
 replica: ratio of the net replica current in R_S to the amplifier output current
 .include benches/board.spice
+.include benches/bias_loads.spice
 
 Vdd VDDH 0 {vdd}
 
 * bias cell, with the input device of each other consumer on its outputs
 xbias VDDH 0 iref ibla ibrs ibwc ibmd1 ibmd2 ibpc bias
-xnwc ibwc ibwc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xnmd1 ibmd1 ibmd1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnmd2 ibmd2 ibmd2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnpc ibpc ibpc 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xloads ibwc ibmd1 ibmd2 ibpc 0 bias_loads
 
 Venv env 0 {vout/2}
 Rs env inp 50
