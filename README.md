@@ -50,15 +50,15 @@ rows "met on the schematic". doc/datasheet.rst has the conditions and the block 
 
 The worst of each corner is given. signoff/pending lists every open row with its reason, its
 attempts and its best figure. The replica_mismatch row of the whole run reads the extracted core
-through resistor copies, which cannot follow a mismatch sample (-35.5 to +33.1%); the figure above
+through resistor copies, which cannot follow a mismatch sample (-34.2 to +46.3%); the figure above
 is the schematic run with device probes. doc/budget.rst splits the tracking error among its
 sources, and doc/design_review.rst keeps the review table.
 
 A full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and two envelope
 cycles) takes 4 min 30 s at tt on one thread of an otherwise quiet machine (track bench, core
 extracted), against 5 minutes planned. Inside the whole run, where every core is busy, the
-full-circuit runs took 7 min 20 s to 11 min 54 s each. bash .ci/run on a clean clone took
-30 min 33 s on 8 cores: the build with the core's layout and extraction, the unit tests,
+full-circuit runs took 7 to 12 minutes each. bash .ci/run on a clean clone took
+34 min 17 s on 8 cores: the build with the core's layout and extraction, the unit tests,
 `signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/haytrack.toml` (SIGNOFF
 OPEN, the open rows all on signoff/pending) with its three planted faults caught.
 Long sweeps are make targets, recorded in doc/sweeps.rst.
