@@ -2,8 +2,9 @@ ALLOC_BUILD := build/alloc
 ALLOC_RTL := rtl/alloc.sv
 ALLOC_COSIM := $(ALLOC_BUILD)/alloc_cosim.so
 ALLOC_TB := $(ALLOC_BUILD)/alloc_tb
+ALLOC_ROUTED := build/flow/results/sky130hd/alloc/base
 
-.PHONY: alloc-build alloc-bench alloc-reset
+.PHONY: alloc-build alloc-bench alloc-reset alloc-decode
 
 alloc-build: $(ALLOC_COSIM)
 
@@ -37,3 +38,10 @@ alloc-reset:
 	if iverilog -g2012 -o $$work/alloc_reset tests/alloc_reset_tb.v $(ALLOC_RTL) > $$work/build.log 2>&1; \
 	then vvp -n $$work/alloc_reset; status=$$?; rm -rf $$work; exit $$status; \
 	else cat $$work/build.log >&2; exit 1; fi
+
+# decode delay of the d_cosim model, from the routed result of bash flow/run.sh
+alloc-decode:
+	@test -f $(ALLOC_ROUTED)/6_final.spef || { echo "no routed allocator in $(ALLOC_ROUTED); run bash flow/run.sh" >&2; exit 1; }
+	@RESULTS_DIR=$(ALLOC_ROUTED) sta -no_init -no_splash -exit flow/decode_delay.tcl > build/flow/decode_delay.rpt 2>&1 || \
+	  { tail -20 build/flow/decode_delay.rpt >&2; exit 1; }
+	@python3 flow/decode_delay.py build/flow/decode_delay.rpt
