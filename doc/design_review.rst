@@ -241,3 +241,16 @@ the pm bench and a copy of it that sets the amplifier's DC current, on the schem
      - No change to the circuit. The datasheet's block table describes the compensation as
        built.
      - Reading of cells/la.spice.
+   * - 24
+     - The circuit fault that must move a figure of the model. With Ccp alone at four times its
+       value (a square MIM sized by doubling its side) the model_ofdm row still held: 4.55% at
+       tt and 4.78% at ss against 1.83% and 1.96% for the cell as designed, while the track run
+       read 159.8 mV at tt against 64.4 mV.
+     - moderate
+     - tests/faults/miller_four.patch draws both Ccp and Ccn with twice their side, in the cell
+       and the drawing alike, and fails model_ofdm. At tt the pm bench reads a crossover of 7.9
+       to 8.3 MHz with 102.6 to 103.8 degrees of margin (phase_margin still met), the track run
+       inside the model bench reads 232.5 mV (track_tt missed) and the model reads model_ofdm
+       6.08%, model_ofdm_5mhz 8.98% and model_agreement 14.9%. At ss the same figures are
+       280.9 mV, 6.42%, 9.36% and 26.6%. All on the extracted core.
+     - faults check of the sign-off run (model_ofdm at every corner).

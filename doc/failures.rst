@@ -264,6 +264,13 @@ Icarus and enums
    Icarus rejects an enum assigned from a conditional without a cast, so the phase encoding is
    two localparams.
 
+Cosimulation step failures at some delays (alloc_cosim bench, tt)
+   With the routed decode delay of 0.33 ns in the d_cosim model the bench stopped with
+   "Timestep too small" at a rising CM edge. At the bench's 20 ps step every multiple of 20 ps
+   ran and nearly every odd multiple of 10 ps failed, and 0.4 ns also failed at 10 and 15 ps
+   steps. The cause inside ngspice's d_cosim was not found. The delays are rounded up to the
+   20 ps grid (0.72, 0.34 and 0.22 ns), and any change of a delay or a step can trip it again.
+
 model
 -----
 
@@ -280,6 +287,26 @@ Single-pole amplifier fits (model bench, tt)
 Feed-forward fit at ss (model bench)
    The fit missed by 30% rms, because the feed-forward pole sits near 0.3 MHz at ss against
    1.4 MHz at tt. It is now fitted from the low-frequency level and the -3 dB corner.
+
+Block decks without the kit's settings (model bench, tt)
+   The stage deck stopped with "could not find a valid modelname" on the 105-finger high side,
+   because a command bench's folder holds no .spiceinit and ngspice left out the kit's
+   ngbehavior=hsa. Each block run now gets a .spiceinit from the kit's own spinit with one thread.
+
+Output admittance with a plain conductance (model bench, tt, extracted core)
+   After the amplifier's redesign the admittance fit missed by 6% rms, with 19% at 40 MHz. The
+   conductance became a fourth R-L branch (2 ns), which brings the fit to 2.8%.
+
+Feed-forward with one pole (model bench, ss and the four-fold Miller fault at tt)
+   The Norton current falls faster than one pole between 1 and 3 MHz and, with Ccp at four
+   times its value, turns back towards 105 degrees above 6 MHz. One pole missed by 5.1% at ss
+   and 10% under the fault. A pole with two lead-lag pairs, fitted from 1 to 30 MHz, fits all
+   three within 0.8%.
+
+Sensor dynamics above 30 MHz (model bench, ss)
+   VISNS over the amplifier current passes a notch between 40 and 63 MHz, where its phase turns
+   through 180 degrees, and the second-order form missed it by 16% at ss. The fit stops at
+   30 MHz, where the response is already under 0.4 of its low-frequency gain, and holds 3.1%.
 
 Layout
 ------

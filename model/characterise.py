@@ -47,26 +47,63 @@ def _lines(path, depth=0):
     return lines
 
 
+def spiceinit():
+    """The kit's ngspice settings, and one thread a run."""
+    path = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "ngspice", "spinit")
+    try:
+        with open(path) as handle:
+            kit = handle.read()
+    except OSError as error:
+        raise SimulationError(f"no ngspice settings of the kit ({error})")
+    return kit.rstrip("\n") + "\nset num_threads=1\n"
+
+
+class Run:
+    """One ngspice run in its own folder, started at once and collected by finish()."""
+
+    def __init__(self, name, text, folder):
+        os.makedirs(folder, exist_ok=True)
+
+        # ngspice reads .spiceinit from the folder it starts in
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(spiceinit())
+        self.name = name
+        self.deck = os.path.join(folder, f"{name}.sp")
+        self.log = os.path.join(folder, f"{name}.log")
+        with open(self.deck, "w") as handle:
+            handle.write(text)
+        with open(self.log, "w") as handle:
+            self.process = subprocess.Popen(["ngspice", "-b", self.deck], cwd=folder, stdout=handle,
+                                            stderr=subprocess.STDOUT)
+        self.cpu_seconds = None
+
+    def finish(self):
+        """Figures of the run once it has ended. Any ngspice error raises."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds = usage.ru_utime + usage.ru_stime
+        with open(self.log) as handle:
+            output = handle.read()
+        errors = [line.strip() for line in output.split("\n") if ERROR.search(line)]
+        if self.process.returncode != 0 or errors:
+            reason = errors[0] if errors else f"exit code {self.process.returncode}"
+            raise SimulationError(f"{self.name}: ngspice failed ({reason}); see {self.log}")
+        figures = {}
+        for line in output.split("\n"):
+            match = FIGURE.match(line)
+            if match:
+                figures[match[1].lower()] = float(match[2])
+        return figures
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
 def run_deck(name, text, folder):
     """Run one deck in its own folder and return its figures. Any ngspice error raises."""
-    os.makedirs(folder, exist_ok=True)
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    with open(log) as handle:
-        output = handle.read()
-    errors = [line.strip() for line in output.split("\n") if ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise SimulationError(f"{name}: ngspice failed ({errors[0] if errors else f'exit code {done.returncode}'}); see {log}")
-    figures = {}
-    for line in output.split("\n"):
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1].lower()] = float(match[2])
-    return figures
+    return Run(name, text, folder).finish()
 
 
 def require(figures, deck, *names):
@@ -116,11 +153,8 @@ class Corner:
 
     def __init__(self, header, netlist, folder, vdd, vout=2.05):
         self.header, self.netlist, self.folder, self.vdd, self.vout = header, netlist, folder, vdd, vout
-        self.ib = None
 
     def _run(self, name, path, **overrides):
-        if self.ib is not None:
-            overrides = {"ib": f"{self.ib:.6g}", **overrides}
         text = deck_text(path, self.header, self.netlist, f"{name} for the chip-level model", overrides)
         return run_deck(name, text, os.path.join(self.folder, name)), os.path.join(self.folder, name)
 
@@ -133,13 +167,12 @@ class Corner:
     def parameters(self):
         p = {"vddh": self.vdd}
 
-        # bias current that every block receives
+        # reference current of the bias cell, which every deck places for its blocks
         figures, _ = self.own("bias")
         (ib_ua,) = require(figures, "bias", "ib_ua")
         if not 2 < ib_ua < 40:
             raise SimulationError(f"bias: {ib_ua:g} uA, the reference did not start")
-        self.ib = ib_ua * 1e-6
-        p["ib"] = self.ib
+        p["ib"] = ib_ua * 1e-6
 
         # amplifier: closed-loop source, output admittance, feed-forward, and the replica sensor
         _, folder = self.own("la_ac", vout=self.vout)

@@ -39,9 +39,9 @@ def _relative(model, measured):
     return np.concatenate([error.real, error.imag])
 
 
-def admittance(s, r1, l1, r2, l2, r3, l3, rg):
-    """Closed-loop output admittance: the loop branch L_eq, two damped branches and a conductance."""
-    return 1 / (r1 + s * l1) + 1 / (r2 + s * l2) + 1 / (r3 + s * l3) + 1 / rg
+def admittance(s, r1, l1, r2, l2, r3, l3, rg, lg):
+    """Closed-loop output admittance: the loop branch L_eq, two damped branches and a fast one."""
+    return 1 / (r1 + s * l1) + 1 / (r2 + s * l2) + 1 / (r3 + s * l3) + 1 / (rg + s * lg)
 
 
 def source(s, tz1, tp1, tz2, tp2, delay):
@@ -55,12 +55,23 @@ def fit_admittance(frequency, y, band=(1e5, 60e6)):
     if inside.sum() < 12:
         raise FitError("too few points of the output admittance in the fitted band")
 
-    # loop branch from the lowest frequency, damped branches with corners at 3 and 40 MHz
+    # loop branch from the lowest frequency, the others from a few starting corners
     l1 = abs(1 / (s[0] * y[0]))
-    start = np.log([2 * np.pi * 1e4 * l1, l1, 20.0, 20.0 / (2 * np.pi * 3e6), 60.0, 60.0 / (2 * np.pi * 40e6), 100.0])
-    logs, error = levenberg(lambda x: _relative(admittance(s, *np.exp(x)), y), start)
-    names = ["la_r1", "la_l1", "la_r2", "la_l2", "la_r3", "la_l3", "la_rg"]
-    return dict(zip(names, np.exp(logs))), error
+    best = None
+    for middle in (1e6, 3e6):
+        for upper in (10e6, 40e6):
+            start = np.log([2 * np.pi * 1e4 * l1, l1, 20.0, 20.0 / (2 * np.pi * middle), 60.0,
+                            60.0 / (2 * np.pi * upper), 100.0, 100.0 / (2 * np.pi * 100e6)])
+            logs, error = levenberg(lambda x: _relative(admittance(s, *np.exp(x)), y), start)
+            if best is None or error < best[1]:
+                best = (logs, error)
+    values = np.exp(best[0])
+
+    # the three damped branches are interchangeable, so they are named in falling time constant
+    branches = sorted(values[2:].reshape(3, 2).tolist(), key=lambda branch: -branch[1] / branch[0])
+    values = [*values[:2], *(value for branch in branches for value in branch)]
+    names = ["la_r1", "la_l1", "la_r2", "la_l2", "la_r3", "la_l3", "la_rg", "la_lg"]
+    return dict(zip(names, values)), best[1]
 
 
 def fit_source(frequency, vth, band=(1e5, 30e6)):
@@ -82,19 +93,38 @@ def fit_source(frequency, vth, band=(1e5, 30e6)):
     return dict(zip(names, np.exp(logs[1:]))), np.exp(logs[0]), error
 
 
-def fit_feedforward(frequency, current, band=(1e5, 30e6)):
-    """Norton current per volt of switch node, G / (1 + s tau), from its low-frequency level and corner."""
+def feedforward(s, g, tau, tz1, tp1, tz2, tp2):
+    """Norton current per volt of switch node: a pole and two lead-lag pairs."""
+    return g / (1 + s * tau) * (1 + s * tz1) / (1 + s * tp1) * (1 + s * tz2) / (1 + s * tp2)
+
+
+def fit_feedforward(frequency, current, band=(1e6, 30e6)):
+    """Feed-forward Norton current from its low-frequency level and corner, then a few starting pairs.
+
+    The band starts at 1 MHz, the lowest switching frequency of a phase, because below it the loop
+    absorbs the feed-forward current and the Norton estimate turns with the loop's own doublet.
+    """
     inside = (frequency >= band[0]) & (frequency <= band[1])
     s, current = 2j * np.pi * frequency[inside], current[inside]
-    if inside.sum() < 8:
+    if inside.sum() < 12:
         raise FitError("too few points of the feed-forward transfer in the fitted band")
     sign = np.sign(current[0].real) or -1.0
     level = abs(current[0])
     below = np.nonzero(np.abs(current) < level / np.sqrt(2))[0]
     corner = frequency[inside][below[0]] if below.size else frequency[inside][-1]
-    start = np.log([level, 1 / (2 * np.pi * corner)])
-    logs, error = levenberg(lambda x: _relative(sign * np.exp(x[0]) / (1 + s * np.exp(x[1])), current), start)
-    return {"la_ff_g": float(sign * np.exp(logs[0])), "la_ff_tau": float(np.exp(logs[1]))}, error
+    tau = 1 / (2 * np.pi * corner)
+
+    best = None
+    for first, second in ((5e-9, 3e-9), (3e-9, 5e-9), (20e-9, 10e-9), (10e-9, 20e-9)):
+        for ratio in (0.3, 1.0, 3.0):
+            for tp1 in (5e-9, 20e-9, 60e-9):
+                start = np.log([level, tau, ratio * tp1, tp1, first, second])
+                logs, error = levenberg(lambda x: _relative(sign * feedforward(s, *np.exp(x)), current), start)
+                if best is None or error < best[1]:
+                    best = (logs, error)
+    values = np.exp(best[0])
+    names = ["la_ff_tau", "la_ff_tz1", "la_ff_tp1", "la_ff_tz2", "la_ff_tp2"]
+    return {"la_ff_g": float(sign * values[0]), **dict(zip(names, map(float, values[1:])))}, best[1]
 
 
 def amplifier(ac, dc, worst=0.05):
@@ -138,7 +168,9 @@ def sensor_shape(s, tz, w0, zeta, delay):
     return (1 + s * tz) / (1 + 2 * zeta * s / w0 + (s / w0) ** 2) * np.exp(-s * delay)
 
 
-def fit_sensor_shape(frequency, h, band=(1e5, 60e6)):
+def fit_sensor_shape(frequency, h, band=(1e5, 30e6)):
+    # Above 30 MHz VISNS has fallen below 0.4 of its low-frequency gain and turns through a
+    # notch that no second-order form follows, so the band stops there.
     inside = (frequency >= band[0]) & (frequency <= band[1])
     s, h = 2j * np.pi * frequency[inside], h[inside] / abs(h[0])
     if inside.sum() < 8:

@@ -117,8 +117,8 @@ endmodule
 // Linear amplifier with its divider, seen from VOUT as the closed loop.
 //   source     V_S = gain * LL1(LL2(VENV(t - t_la))) + offset,  LLk(s) = (1 + s tzk) / (1 + s tpk)
 //   loop       dI_1/dt = (V_S - VOUT - R_1 I_1) / L_eq, within -slew_down .. slew_up
-//   damping    dI_k/dt = (V_S - VOUT - R_k I_k) / L_k for k = 2, 3,  I_G = (V_S - VOUT) / R_G
-//   ripple     dI_F/dt = (G_F (V_SW1 + V_SW2) - I_F) / tau_F   (feed-forward through RFF1, RFF2)
+//   damping    dI_k/dt = (V_S - VOUT - R_k I_k) / L_k for k = 2, 3, G
+//   ripple     I_F = G_F (V_SW1 + V_SW2) LL3 LL4 / (1 + s tau_F)   (feed-forward through RFF1, RFF2)
 //   I_LA = I_1 + I_2 + I_3 + I_G + I_F
 // L_eq = 1 / (2 pi gm2 f_c) is the inductance of the loop above its dominant pole.
 module ht_linear_amplifier (
@@ -130,8 +130,10 @@ module ht_linear_amplifier (
 );
 
   real gain, offset, t_la, tz1, tp1, tz2, tp2;
-  real r1, l_eq, r2, l2, r3, l3, rg, g_ff, tau_ff, slew_up, slew_down, dt;
-  real lag1, lag2, i1, i2, i3, i_ff;
+  real r1, l_eq, r2, l2, r3, l3, rg, lg, g_ff, tau_ff, tz_ff1, tp_ff1, tz_ff2, tp_ff2, slew_up, slew_down, dt;
+  real lag1, lag2, i1, i2, i3, i_g, ff_pole, ff_lag1, ff_lag2, ff_stage1, i_ff;
+  real poles[5];
+  bit  g_static;
   real venv_late, stage1, v_source, drive, di1;
 
   initial begin
@@ -149,8 +151,13 @@ module ht_linear_amplifier (
     r3 = ht_params::get("la_r3");
     l3 = ht_params::get("la_l3");
     rg = ht_params::get("la_rg");
+    lg = ht_params::get("la_lg");
     g_ff = ht_params::get("la_ff_g");
     tau_ff = ht_params::get("la_ff_tau");
+    tz_ff1 = ht_params::get("la_ff_tz1");
+    tp_ff1 = ht_params::get("la_ff_tp1");
+    tz_ff2 = ht_params::get("la_ff_tz2");
+    tp_ff2 = ht_params::get("la_ff_tp2");
     slew_up = ht_params::get("la_slew_up");
     slew_down = ht_params::get("la_slew_down");
     dt = ht_params::dt();
@@ -158,8 +165,19 @@ module ht_linear_amplifier (
     lag2 = lag1;
     i2 = 0.0;
     i3 = 0.0;
-    i_ff = 2.0 * g_ff * ht_params::get("vout0");
-    i1 = ht_params::get("ila0") - i_ff;
+    i_g = 0.0;
+
+    // a fast branch whose time constant is a few steps would ring under forward Euler, so it
+    // is taken as its resistance alone
+    g_static = lg / rg < 4.0 * dt;
+    poles = '{tp1, tp2, tau_ff, tp_ff1, tp_ff2};
+    ff_pole = 2.0 * g_ff * ht_params::get("vout0");
+    ff_lag1 = ff_pole;
+    ff_lag2 = ff_pole;
+    i1 = ht_params::get("ila0") - ff_pole;
+
+    // forward Euler needs every pole well above the step
+    foreach (poles[k]) if (poles[k] < 4.0 * dt) $fatal(1, "a time constant of %g s is under four steps", poles[k]);
   end
 
   ht_real_delay #(
@@ -174,7 +192,9 @@ module ht_linear_amplifier (
   assign stage1 = tz1 / tp1 * venv_late + (1.0 - tz1 / tp1) * lag1;
   assign v_source = gain * (tz2 / tp2 * stage1 + (1.0 - tz2 / tp2) * lag2) + offset;
   assign drive = v_source - vout;
-  assign i_la = i1 + i2 + i3 + drive / rg + i_ff;
+  assign ff_stage1 = tz_ff1 / tp_ff1 * ff_pole + (1.0 - tz_ff1 / tp_ff1) * ff_lag1;
+  assign i_ff = tz_ff2 / tp_ff2 * ff_stage1 + (1.0 - tz_ff2 / tp_ff2) * ff_lag2;
+  assign i_la = i1 + i2 + i3 + (g_static ? drive / rg : i_g) + i_ff;
 
   always @(posedge tick) begin
     di1 = (drive - r1 * i1) / l_eq;
@@ -185,7 +205,10 @@ module ht_linear_amplifier (
     i1 <= i1 + dt * di1;
     i2 <= i2 + dt * (drive - r2 * i2) / l2;
     i3 <= i3 + dt * (drive - r3 * i3) / l3;
-    i_ff <= i_ff + dt * (g_ff * vsw_sum - i_ff) / tau_ff;
+    if (!g_static) i_g <= i_g + dt * (drive - rg * i_g) / lg;
+    ff_pole <= ff_pole + dt * (g_ff * vsw_sum - ff_pole) / tau_ff;
+    ff_lag1 <= ff_lag1 + dt * (ff_pole - ff_lag1) / tp_ff1;
+    ff_lag2 <= ff_lag2 + dt * (ff_stage1 - ff_lag2) / tp_ff2;
   end
 
 endmodule

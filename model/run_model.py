@@ -35,17 +35,38 @@ def log(message):
     print(message, file=sys.stderr)
 
 
-def transistor_peak_error(corner, folder):
-    """One full-circuit run of benches/track.sp through the corner's header and netlist."""
+class Speed:
+    """Simulated microseconds per CPU second, summed over the runs of one simulator."""
+
+    def __init__(self):
+        self.simulated, self.cpu = 0.0, 0.0
+
+    def add(self, simulated_s, cpu_s):
+        self.simulated += simulated_s
+        self.cpu += cpu_s
+
+    def us_per_cpu_s(self):
+        if not (self.simulated > 0 and self.cpu > 0):
+            raise figures.MeasureError("no simulated time or no CPU time to rate the speed by")
+        return 1e6 * self.simulated / self.cpu
+
+
+def start_transistor_run(corner, folder):
+    """One full-circuit run of benches/track.sp through the corner's header and netlist, in the background."""
     text = characterise.deck_text(os.path.join(ROOT, "benches", "track.sp"), corner.header, corner.netlist,
                                   "track for the chip-level model")
-    characterise.run_deck("track", text, folder)
+    return characterise.Run("track", text, folder)
+
+
+def transistor_peak_error(run, folder, speed):
+    run.finish()
     waves = figures.load(os.path.join(folder, "track.dat"))
+    speed.add(waves["time"][-1] - waves["time"][0], run.cpu_seconds)
     vout, venv = figures.window(waves, *SINE_WINDOW, GRID, ["v(vout)", "v(venv)"])
     return figures.peak_error(vout, venv)
 
 
-def run_model(parameters, samples, stop, folder, name, every):
+def run_model(parameters, samples, stop, folder, name, every, speed):
     """The SystemVerilog model on one envelope. Returns its waveforms."""
     os.makedirs(folder, exist_ok=True)
     run = dict(parameters, dt=STEP, st_diode=DIODE_V, venv0=samples[0])
@@ -55,18 +76,20 @@ def run_model(parameters, samples, stop, folder, name, every):
     characterise.write_parameters(run, paths["params"])
     envelope.write(samples, ENVELOPE_STEP, paths["envelope"])
     with open(paths["log"], "w") as handle:
-        done = subprocess.run([MODEL, f"+params={paths['params']}", f"+envelope={paths['envelope']}",
-                               f"+out={paths['out']}", f"+en={EN_TIME:g}", f"+stop={stop:g}", f"+every={every}"],
-                              cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
+        process = subprocess.Popen([MODEL, f"+params={paths['params']}", f"+envelope={paths['envelope']}",
+                                    f"+out={paths['out']}", f"+en={EN_TIME:g}", f"+stop={stop:g}", f"+every={every}"],
+                                   cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    if os.waitstatus_to_exitcode(status) != 0:
         raise characterise.SimulationError(f"model run {name} failed; see {paths['log']}")
+    speed.add(stop, usage.ru_utime + usage.ru_stime)
     return figures.load(paths["out"])
 
 
-def ofdm_figures(parameters, bandwidth, folder, name):
+def ofdm_figures(parameters, bandwidth, folder, name, speed):
     duration = OFDM_SETTLE + OFDM_RECORD
     samples = envelope.ofdm(bandwidth, duration, ENVELOPE_STEP, OFDM_SEED, OFDM_PAPR_DB)
-    waves = run_model(parameters, samples, duration, folder, name, every=10)
+    waves = run_model(parameters, samples, duration, folder, name, 10, speed)
     vout, venv, i_la = figures.window(waves, OFDM_SETTLE, duration, 0.5e-9, ["vout", "venv", "i_la"])
     return figures.rms_error_pct(vout, venv), figures.linear_share_pct(vout, i_la, parameters["load_r"])
 
@@ -83,27 +106,34 @@ def main():
         log(f"run_model.py: no model binary at {MODEL}; make model-build first")
         return 2
 
+    # the full-circuit run is the longest, so it runs beside the block runs, one thread each
+    track_folder = os.path.join(folder, "track")
+    track = start_transistor_run(corner, track_folder)
     try:
         parameters = corner.parameters()
         characterise.write_parameters(parameters, os.path.join(folder, "model_parameters.txt"))
         log("block runs done, parameters in model_parameters.txt")
 
-        transistor = transistor_peak_error(corner, os.path.join(folder, "track"))
+        transistor_speed, model_speed = Speed(), Speed()
+        transistor = transistor_peak_error(track, track_folder, transistor_speed)
         log(f"transistor peak error {1e3 * transistor:.1f} mV")
 
         model_folder = os.path.join(folder, "model")
         stop = SINE_WINDOW[1]
         waves = run_model(parameters, envelope.sine(ENVELOPE_STEP, stop + ENVELOPE_STEP), stop, model_folder,
-                          "sine", every=2)
+                          "sine", 2, model_speed)
         vout, venv = figures.window(waves, *SINE_WINDOW, GRID, ["vout", "venv"])
         model = figures.peak_error(vout, venv)
 
-        ofdm_rms, linear_share = ofdm_figures(parameters, 3e6, model_folder, "ofdm3")
-        ofdm5_rms, _ = ofdm_figures(parameters, 5e6, model_folder, "ofdm5")
+        ofdm_rms, linear_share = ofdm_figures(parameters, 3e6, model_folder, "ofdm3", model_speed)
+        ofdm5_rms, _ = ofdm_figures(parameters, 5e6, model_folder, "ofdm5", model_speed)
         agreement = figures.agreement_pct(model, transistor)
+        speeds = (model_speed.us_per_cpu_s(), transistor_speed.us_per_cpu_s())
     except (characterise.SimulationError, fitting.FitError, figures.MeasureError) as error:
         log(f"run_model.py: {error}")
         return 1
+    finally:
+        track.stop()
 
     results = {
         "agreement_pct": agreement,
@@ -112,6 +142,8 @@ def main():
         "linear_share_pct": linear_share,
         "model_error_peak_mv": 1e3 * model,
         "transistor_error_peak_mv": 1e3 * transistor,
+        "model_speed_us_per_cpu_s": speeds[0],
+        "transistor_speed_us_per_cpu_s": speeds[1],
     }
     for name, value in results.items():
         print(f"{name} = {value:.6g}")

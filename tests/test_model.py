@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
 import envelope  # noqa: E402
 import figures  # noqa: E402
 import fitting  # noqa: E402
+import run_model  # noqa: E402
 
 TIME = np.arange(0.0, 6e-6, 0.1e-9)
 VENV = 1.025 + 0.775 * np.sin(2 * math.pi * 1e6 * TIME)
@@ -107,6 +108,29 @@ class Agreement(unittest.TestCase):
             figures.agreement_pct(float("nan"), 0.1)
 
 
+class Speed(unittest.TestCase):
+    def test_known_rate_over_two_runs(self):
+        speed = run_model.Speed()
+        speed.add(5e-6, 200.0)
+        speed.add(43e-6, 2.0)
+        self.assertAlmostEqual(speed.us_per_cpu_s(), 48.0 / 202.0)
+
+    def test_time_and_cpu_not_swapped(self):
+        speed = run_model.Speed()
+        speed.add(10e-6, 2.0)
+        self.assertAlmostEqual(speed.us_per_cpu_s(), 5.0)
+
+    def test_no_cpu_time_fails(self):
+        speed = run_model.Speed()
+        speed.add(5e-6, 0.0)
+        with self.assertRaises(figures.MeasureError):
+            speed.us_per_cpu_s()
+
+    def test_no_run_fails(self):
+        with self.assertRaises(figures.MeasureError):
+            run_model.Speed().us_per_cpu_s()
+
+
 class Waveforms(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
@@ -173,7 +197,8 @@ class Fits(unittest.TestCase):
 
     def test_admittance_parameters_come_back(self):
         s = 2j * math.pi * self.FREQUENCY
-        known = dict(la_r1=0.03, la_l1=1.0e-6, la_r2=18.0, la_l2=1.8e-6, la_r3=25.0, la_l3=0.15e-6, la_rg=110.0)
+        known = dict(la_r1=0.03, la_l1=1.0e-6, la_r2=18.0, la_l2=1.8e-6, la_r3=25.0, la_l3=0.4e-6, la_rg=110.0,
+                     la_lg=0.3e-6)
         fitted, error = fitting.fit_admittance(self.FREQUENCY, fitting.admittance(s, *known.values()))
         self.assertLess(error, 1e-3)
         for name, value in known.items():
@@ -187,9 +212,13 @@ class Fits(unittest.TestCase):
         self.assertAlmostEqual(gain, 1.98, delta=0.01)
         delay = fitted["la_tp1"] - fitted["la_tz1"] + fitted["la_tp2"] - fitted["la_tz2"] + fitted["la_delay"]
         self.assertAlmostEqual(delay, 14e-9 - 20e-9 + 1e-9, delta=0.5e-9)
-        fitted, error = fitting.fit_feedforward(self.FREQUENCY, -6.5e-3 / (1 + s * 58e-9))
-        self.assertAlmostEqual(fitted["la_ff_g"], -6.5e-3, delta=1e-5)
-        self.assertAlmostEqual(fitted["la_ff_tau"], 58e-9, delta=0.5e-9)
+        measured = fitting.feedforward(s, -6.5e-3, 58e-9, 40e-9, 80e-9, 5e-9, 3e-9)
+        fitted, error = fitting.fit_feedforward(self.FREQUENCY, measured)
+        self.assertLess(error, 1e-3)
+        self.assertAlmostEqual(fitted["la_ff_g"], -6.5e-3, delta=0.1e-3)
+        shape = fitting.feedforward(s, *(fitted[name] for name in ["la_ff_g", "la_ff_tau", "la_ff_tz1", "la_ff_tp1",
+                                                                   "la_ff_tz2", "la_ff_tp2"]))
+        self.assertLess(np.max(np.abs(shape / measured - 1)), 0.01)
 
     def test_sensor_gain_and_sign(self):
         current = np.linspace(-30e-3, 50e-3, 41)

@@ -1,11 +1,13 @@
 amplifier closed-loop source, output impedance and ripple feed-forward
+.include benches/bias_loads.spice
 
-.param ib=12u vout=2.05 ila=0
+.param vout=2.05 ila=0
 .param vac=1 iac=0 fac1=0
 
 vdd vddh 0 {vdd}
-iibla vddh ibla {ib}
-iibrs vddh ibrs {ib}
+* IB from the bias cell, its other consumers as in the chip
+xbias vddh 0 iref ibla ibrs ibwc ibmd1 ibmd2 ibpc bias
+xloads ibwc ibmd1 ibmd2 ibpc 0 bias_loads
 
 * envelope through 50 ohm
 venv env 0 dc {vout/2} ac {vac}
@@ -18,8 +20,10 @@ xrs repp repp repn repn out visns vddh 0 ibrs rsense
 cvisns visns 0 0.3p  ; window comparator input
 
 * switch nodes, driven hard by the stages
-vrff1 rff1 0 dc {vout} ac {fac1}
-vrff2 rff2 0 dc {vout}
+vrff1 rff1s 0 dc {vout} ac {fac1}
+rrff1 rff1s rff1 1  ; on-resistance of a stage
+vrff2 rff2s 0 dc {vout}
+rrff2 rff2s rff2 1
 
 * load: 200 pF, and 50 ohm behind a blocking capacitor so that the amplifier idles at its
 * window current as in tracking, plus a dc current the phases would otherwise carry
@@ -62,12 +66,12 @@ option numdgt=9
 wrdata la_ac.dat vr1 vi1 ir1 ii1 vr2 vi2 ir2 ii2 hr2 hi2 vr3 vi3 ir3 ii3
 
 * static transfer with the amplifier idle
-dc venv 0.25 1.8 0.05
+dc venv 0.25 1.8 0.155
 let vo = v(out)
 wrdata la_dc.dat vo
 
 * replica sensor transfer, sourced current positive
-dc iload -30m 50m 2m
+dc iload -30m 50m 4m
 let ila = i(vmeter)
 let vis = v(visns)
 wrdata rsense_dc.dat ila vis

@@ -1,10 +1,12 @@
 amplifier current slew from idle, sourcing and sinking
+.include benches/bias_loads.spice
 
-.param ib=12u vout=2.05 vstep=0.5
+.param vout=2.05 vstep=0.5
 
 vdd vddh 0 {vdd}
-iibla vddh ibla {ib}
-iibrs vddh ibrs {ib}
+* IB from the bias cell, its other consumers as in the chip
+xbias vddh 0 iref ibla ibrs ibwc ibmd1 ibmd2 ibpc bias
+xloads ibwc ibmd1 ibmd2 ibpc 0 bias_loads
 
 * envelope step with a 1 ns edge through 50 ohm
 venv env 0 pwl(0 {vout/2} 100n {vout/2} 101n {vout/2+vstep} 300n {vout/2+vstep})
@@ -15,8 +17,10 @@ vmeter outla out 0
 xdiv out fb 0 fbdiv
 xrs repp repp repn repn out visns vddh 0 ibrs rsense
 cvisns visns 0 0.3p  ; window comparator input
-vrff1 rff1 0 {vout}
-vrff2 rff2 0 {vout}
+vrff1 rff1s 0 {vout}
+rrff1 rff1s rff1 1  ; on-resistance of a stage
+vrff2 rff2s 0 {vout}
+rrff2 rff2s rff2 1
 
 * output held near its level by 1 ohm, so the loop asks for far more current than it gets
 rhold out hold 1
