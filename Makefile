@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build unit test track quiescent overlap dcstep ramp mismatch plots signoff clean
+.PHONY: all build unit test track quiescent overlap dcstep ramp mismatch plots datasheet signoff clean
 
 all: build
 
@@ -25,9 +25,23 @@ dcstep ramp: build
 mismatch:
 	signoff sim benches/schematic.toml replica --corner ss --samples 30 --at isrc=5m --at vout=0.5
 
+# datasheet curves, from make track and make overlap at tt, the pm bench at ss, the replica_sweep
+# bench of benches/datasheet.toml at tt and the model bench at tt, each in its default folder
 plots:
 	python3 doc/plot.py track build/signoff/haytrack.sim.track/spec/track/tt/track.dat doc/track_tt.png
 	python3 doc/plot.py overlap build/signoff/haytrack.sim.overlap/spec/overlap/tt/overlap.dat doc/overlap_tt.png
+	python3 doc/plot.py loop build/signoff/haytrack.sim.pm/spec/pm/ss_lashare_0_vout_3.6/pm.dat doc/loop_ss.png \
+	  --corner ss --condition "VOUT 3.6 V, phases carry the load"
+	python3 doc/plot.py replica build/signoff/datasheet.sim.replica_sweep/spec/replica_sweep/tt/replica_sweep.dat \
+	  doc/replica_tt.png
+	python3 doc/plot.py ofdm build/signoff/haytrack.sim.model/spec/model/tt/model/ofdm3.out doc/ofdm_tt.png \
+	  --condition "OFDM-like envelope of 3 MHz, 12 dB PAPR"
+
+# parameter table of the datasheet, from the whole runs of make signoff
+datasheet:
+	python3 doc/parameters.py --limits signoff/haytrack.limits.toml --limits signoff/core.limits.toml \
+	  --pending signoff/pending --output doc/parameters.rst \
+	  build/signoff/haytrack/spec/values.csv build/signoff/core/spec/values.csv
 
 signoff: build
 	mkdir -p build
