@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all build unit test track quiescent overlap dcstep ramp mismatch plots datasheet signoff clean
+.PHONY: all build unit test track quiescent overlap dcstep ramp mismatch crossed plots datasheet signoff clean
 
 all: build
 
@@ -24,6 +24,17 @@ dcstep ramp: build
 # replica mismatch at the cold corner with more samples than the locked row, on the schematic
 mismatch:
 	signoff sim benches/schematic.toml replica --corner ss --samples 30 --at isrc=5m --at vout=0.5
+
+# each block's shortest bench at the crossed corners of benches/crossed.toml, one corner a command,
+# because signoff refuses alloc_cosim, which reads only vddl, over corners of several supplies
+CROSSED_CORNERS := ss_high ff_low ss_rclow ff_rchigh sf_cold fs_cold sf_hot fs_hot
+CROSSED_BENCHES := startup pm replica replica_pm wcmp mdcr pcmp stage alloc_cosim la_ripple
+
+crossed: build
+	@status=0; for corner in $(CROSSED_CORNERS); do \
+	  signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 0 -j 3 \
+	    --out build/crossed/$$corner || status=1; \
+	done; exit $$status
 
 # datasheet curves, from make track and make overlap at tt, the pm bench at ss, the replica_sweep
 # bench of benches/datasheet.toml at tt and the model bench at tt, each in its default folder

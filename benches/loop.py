@@ -65,7 +65,8 @@ def margin(frequency, loop):
     """Phase margin and unity-gain frequency of a loop gain T, with the reason where there is none.
 
     The phase is unwrapped from the lowest frequency, which must lie near 0 degrees. The margin is
-    read at the first downward unity crossing and must lie between 0 and 180 degrees; otherwise the
+    read at every downward unity crossing, because a resonance can lift the gain above unity again
+    past the first one, and the lowest counts. It must lie between 0 and 180 degrees; otherwise the
     margin is 0 and the reason says why.
     """
     magnitude = np.abs(loop)
@@ -75,18 +76,22 @@ def margin(frequency, loop):
         return 0.0, 0.0, f"the loop starts at {low:.1f} degrees, so it is not a negative-feedback loop"
     if magnitude[0] <= 1:
         return 0.0, 0.0, "the loop gain is below unity at the lowest frequency"
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
+    downward = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0] + 1
+    if downward.size == 0:
         return 0.0, 0.0, "the loop gain never falls below unity"
-    k = int(below[0])
-    gains = np.log(magnitude[k - 1:k + 1])
-    x = gains[0] / (gains[0] - gains[1])
-    logs = np.log(frequency[k - 1:k + 1])
-    crossing = math.exp(logs[0] + x * (logs[1] - logs[0]))
-    result = 180.0 + phase[k - 1] + x * (phase[k] - phase[k - 1])
+    worst = None
+    for k in downward:
+        gains = np.log(magnitude[k - 1:k + 1])
+        x = gains[0] / (gains[0] - gains[1])
+        logs = np.log(frequency[k - 1:k + 1])
+        crossing = math.exp(logs[0] + x * (logs[1] - logs[0]))
+        result = 180.0 + phase[k - 1] + x * (phase[k] - phase[k - 1])
+        if worst is None or result < worst[0]:
+            worst = (float(result), crossing)
+    result, crossing = worst
     if not 0 < result < 180:
         return 0.0, crossing, f"the margin reads {result:.1f} degrees, outside 0 to 180"
-    return float(result), crossing, ""
+    return result, crossing, ""
 
 
 def divider_flatness(frequency, ratio, band=DIVIDER_BAND_HZ):

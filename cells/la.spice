@@ -52,9 +52,10 @@ XMnr REPN xn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 ad=1.16 as=1.16 pd=8
 * The capacitors return to the cascode sources instead of the output gates, so the output pole
 * sits near (1/50 ohm + gm2 Cc/Cgate)/200 pF and no right-half-plane zero needs a nulling resistor.
 * The small series resistors damp the cascode nodes and were worth 3 degrees at ff. Keep Rzp
-* short, because a longer one costs margin while the amplifier sources current into 200 pF.
+* short, because its zero with Ccp lifts the loop above unity again near 95 MHz while the
+* amplifier sources 20 mA into 200 pF alone. At 0.3 kohm that second crossing had 3.7 degrees at ss.
 XCcp sr ccp sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ 5.6 pF
-XRzp ccp OUT VSS sky130_fd_pr__res_high_po w=2 l=0.51 $ about 0.3 kohm
+XRzp ccp OUT VSS sky130_fd_pr__res_high_po w=4 l=0.51 $ about 0.15 kohm
 XCcn fr ccn sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4.0 pF
 XRzn ccn OUT VSS sky130_fd_pr__res_high_po w=2 l=0.51
 

@@ -86,7 +86,7 @@ XM1c REPP vcr a1 a1 sky130_fd_pr__nfet_g5v0d10v5 w=450 l=1.5 ad=130.5 as=130.5 p
 XM2 a2 gp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=170 l=2.8 ad=49.3 as=49.3 pd=340.58 ps=340.58
 XM2c pd vcr a2 a2 sky130_fd_pr__nfet_g5v0d10v5 w=450 l=1.5 ad=130.5 as=130.5 pd=900.58 ps=900.58
 XMgc VSS vcn gp gp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds gp below about 2.2 V
-XCmp gp zp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
+XCmp gp zp sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 $ 2 pF, holds the 80 mA crossover below the pole of M1 in triode at fs, -30 C
 XRzp zp REPP VSS sky130_fd_pr__res_high_po w=1 l=12 $ 4 kohm, a larger value lifts the gain above the zero at low current, ss
 XMpd e1 pd VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=200 l=4 ad=58 as=58 pd=400.58 ps=400.58 $ W/L 50, 0.8 mA within 0.9 V, 800 um2 for the copy ratio
 XMpdc pd vcq e1 e1 sky130_fd_pr__pfet_g5v0d10v5 w=200 l=2 ad=58 as=58 pd=400.58 ps=400.58
@@ -108,7 +108,7 @@ XM4 b4 gn VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.
 XM4c nd vcp b4 b4 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMgcn VDDH vcp gn gn sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds gn above about VDDH - 2.4 V
 XCmn gn zn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
-XRzn zn REPN VSS sky130_fd_pr__res_high_po w=1 l=30 $ 10 kohm
+XRzn zn REPN VSS sky130_fd_pr__res_high_po w=1 l=24 $ 8 kohm, the gain above the zero sits near unity and rises with IB at ss, 5.5 V
 XMnd f1 nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMndc nd vcn f1 f1 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMnm f2 nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58

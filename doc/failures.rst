@@ -235,6 +235,21 @@ Clip body on VDDH (replica bench, 80 mA)
    The clip's body current then bypassed R_S, which moved replica_error by up to -2% for 0.3 ns
    of delay. Rejected.
 
+Replica loops at crossed corners (replica_pm bench, ss_high and fs_cold)
+   The NMOS replica loop read 41.5 degrees at ss with VDDH at 5.5 V, because the bias current
+   rises with VDDH at the slow corner and the loop gain above the zero of Rzn and Cmn lies near
+   unity, so its crossover moved from 21 to 49 MHz. The PMOS replica loop read 40.5 degrees at fs
+   and -30 C, where M1 runs deepest in triode. Cmp went from 1 to 2 pF and Rzn from 10 to
+   8 kohm, which give 69.3 and 49.4 degrees there.
+
+Second unity crossing at 200 pF alone (pm bench, ss and ss_high)
+   While sourcing 20 mA into 200 pF alone, the amplifier's loop gain rose above unity again near
+   95 MHz at the zero of Rzp with Ccp, and that crossing had 3.7 degrees at ss and none at ss with
+   VDDH at 5.5 V. benches/loop.py read only the first crossing and printed 86 degrees. It now
+   reads every downward crossing, and Rzp went from 0.3 to 0.15 kohm, which leaves one crossing
+   with 73.3 degrees at ss.
+
+
 stage
 -----
 

@@ -517,9 +517,9 @@ def rsense():
         "Msd": (16, 2, 2), "Msdc": (4, 1, 2), "Msnd": (20, 8, 2), "Msn": (20, 8, 2), "Mcl": (200, 1),
         # resistors (width, length, m) and capacitors
         "Rr0": (2, 153), "Rr1": (2, 153), "Rr2": (2, 153), "Rr3": (2, 153, 25), "Rr4": (0.5, 38),
-        "Rvr": (1, 50), "Rzp": (1, 12), "Rzn": (1, 30), "Rib1": (2, 153, 2), "Rsd": (2, 153, 2),
+        "Rvr": (1, 50), "Rzp": (1, 12), "Rzn": (1, 24), "Rib1": (2, 153, 2), "Rsd": (2, 153, 2),
         "Rsa": (2, 23.38), "Rsb": (2, 4.92),
-        "Cvr": (22, 22), "Cmp": (22.4, 22.4), "Cmn": (22.4, 22.4),
+        "Cvr": (22, 22), "Cmp": (31.7, 31.7), "Cmn": (22.4, 22.4),
     }
     floor = Floor("rsense", ["REPP", "REPPS", "REPN", "REPNS", "VOUT", "VISNS", "VDDH", "VSS", "IB"])
 
@@ -636,7 +636,7 @@ def la():
         # output stage and replicas
         "Mpo": (9.75, 0.6, 100), "Mno": (4, 0.6, 100), "Mpr": (9.75, 0.6), "Mnr": (4, 0.6),
         # compensation and feed-forward (width, length, m); res_high_po under 0.51 um fails Magic's P+ poly.1a
-        "Ccp": (53, 53), "Rzp": (2, 0.51), "Ccn": (44.7, 44.7), "Rzn": (2, 0.51),
+        "Ccp": (53, 53), "Rzp": (4, 0.51), "Ccn": (44.7, 44.7), "Rzn": (2, 0.51),
         "Cf1": (57.5, 57.5), "Rf1": (1, 440), "Cf2": (57.5, 57.5), "Rf2": (1, 440),
         "Cfo": (57.5, 57.5, 2), "Rfo": (1, 440, 2),
     }

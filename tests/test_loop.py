@@ -41,6 +41,16 @@ class Margin(unittest.TestCase):
         self.assertAlmostEqual(result, 90.06, delta=0.3)
         self.assertAlmostEqual(crossing / 1e6, 10.0, delta=0.1)
 
+    def test_resonance_past_the_first_crossing(self):
+        # a Q of 2.3 at 100 MHz lifts the gain above unity again after the first crossing near 52 MHz
+        s = 2j * math.pi * FREQUENCY
+        w0 = 2 * math.pi * 1e8
+        peaked = two_pole(4e4, 1e3, 1e12) * w0**2 / (s**2 + s * w0 / 2.3 + w0**2)
+        result, crossing, reason = loop.margin(FREQUENCY, peaked)
+        self.assertEqual(reason, "")
+        self.assertAlmostEqual(result, 16.0, delta=1.0)
+        self.assertAlmostEqual(crossing / 1e6, 93.9, delta=1.0)
+
     def test_inverted_loop_gives_no_margin(self):
         result, _, reason = loop.margin(FREQUENCY, -two_pole(1e4, 1e3, 1e7))
         self.assertEqual(result, 0.0)
