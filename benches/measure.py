@@ -19,18 +19,24 @@ class MeasureError(Exception):
     pass
 
 
-def load(path):
-    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+def read_table(path, error=MeasureError):
+    """Lower-case vector names and rows of a wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such waveform file")
+        raise error(f"{path}: no such file")
     with open(path) as handle:
-        header = handle.readline().split()
-        if len(header) < 2:
-            raise MeasureError(f"{path}: no vector names in the first line")
+        header = [name.lower() for name in handle.readline().split()]
         try:
             data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise MeasureError(f"{path}: unreadable line ({error})")
+        except ValueError as failure:
+            raise error(f"{path}: unreadable line ({failure})")
+    return header, data
+
+
+def load(path):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    header, data = read_table(path)
+    if len(header) < 2:
+        raise MeasureError(f"{path}: no vector names in the first line")
     if data.shape[0] < 2 or data.shape[1] != len(header):
         raise MeasureError(f"{path}: {data.shape[1]} columns under {len(header)} names")
     if not np.all(np.isfinite(data)):
@@ -38,7 +44,7 @@ def load(path):
     time = data[:, 0]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    return {name.lower(): data[:, column] for column, name in enumerate(header)}
+    return {name: data[:, column] for column, name in enumerate(header)}
 
 
 def resample(waves, window=WINDOW, step=STEP):

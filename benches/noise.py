@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+import measure
+
 SPOT_HZ = {"noise_1mhz_nv": 1e6, "noise_10mhz_nv": 10e6, "noise_30mhz_nv": 30e6}
 BAND_HZ = (1e6, 30e6)
 
@@ -23,14 +25,7 @@ class NoiseError(Exception):
 
 def load_spectrum(path):
     """Frequency and output noise density of a wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise NoiseError(f"{path}: no such file")
-    with open(path) as handle:
-        header = [name.lower() for name in handle.readline().split()]
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise NoiseError(f"{path}: unreadable line ({error})")
+    header, data = measure.read_table(path, NoiseError)
     if header[:2] != ["frequency", "onoise_spectrum"]:
         raise NoiseError(f"{path}: the header does not start with frequency and onoise_spectrum")
     if data.shape[0] < 2 or data.shape[1] != len(header):
@@ -45,17 +40,10 @@ def load_spectrum(path):
 
 def load_parts(path):
     """Integrated noise of every generator, one row under the names of the noise2 plot."""
-    if not os.path.isfile(path):
-        raise NoiseError(f"{path}: no such file")
-    with open(path) as handle:
-        header = [name.lower() for name in handle.readline().split()]
-        rows = [line.split() for line in handle if line.strip()]
-    if len(rows) != 1 or len(rows[0]) != len(header):
+    header, data = measure.read_table(path, NoiseError)
+    if data.shape != (1, len(header)):
         raise NoiseError(f"{path}: expected one row of {len(header)} values")
-    try:
-        values = [float(value) for value in rows[0]]
-    except ValueError as error:
-        raise NoiseError(f"{path}: unreadable value ({error})")
+    values = data[0]
     parts = dict(zip(header, values))
     if "onoise_total" not in parts:
         raise NoiseError(f"{path}: no onoise_total")

@@ -6,6 +6,8 @@ import sys
 
 import numpy as np
 
+import measure
+
 # Near zero current the ratio has no meaning (the divider current alone flows), so points
 # closer to zero than this are left out of the figures and the curves.
 MIN_CURRENT_MA = 2.5
@@ -19,14 +21,7 @@ class SweepError(Exception):
 
 def load(path):
     """Curves of ratio error in percent against amplifier current in mA, keyed by nominal VOUT."""
-    if not os.path.isfile(path):
-        raise SweepError(f"{path}: no such file")
-    with open(path) as handle:
-        header = [name.lower() for name in handle.readline().split()]
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise SweepError(f"{path}: unreadable line ({error})")
+    header, data = measure.read_table(path, SweepError)
     missing = [name for name in COLUMNS if name not in header]
     if missing:
         raise SweepError(f"{path}: no column {', '.join(missing)}")
