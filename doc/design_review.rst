@@ -249,8 +249,11 @@ the pm bench and a copy of it that sets the amplifier's DC current, on the schem
      - moderate
      - tests/faults/miller_four.patch draws both Ccp and Ccn with twice their side, in the cell
        and the drawing alike, and fails model_ofdm. At tt the pm bench reads a crossover of 7.9
-       to 8.3 MHz with 102.6 to 103.8 degrees of margin (phase_margin still met), the track run
-       inside the model bench reads 232.5 mV (track_tt missed) and the model reads model_ofdm
-       6.08%, model_ofdm_5mhz 8.98% and model_agreement 14.9%. At ss the same figures are
-       280.9 mV, 6.42%, 9.36% and 26.6%. All on the extracted core.
+       to 8.3 MHz with 102.6 to 103.8 degrees of margin (phase_margin still met, Rzp at
+       0.3 kohm). In the faults check of the whole run (Rzp at 0.15 kohm) the model bench reads
+       model_ofdm 6.12 / 6.46 / 4.84% at tt / ss / ff against 1.85 / 1.96 / 1.47% without the
+       fault, model_ofdm_5mhz 9.15 / 9.57 / 7.41%, and its transistor track run 232.4 / 281.0 /
+       170.8 mV against 63.0 / 74.2 / 54.1 mV, so track_tt and track would fail too. The model
+       still follows the transistors within 15.4 / 26.5 / 9.4% (model_agreement). All on the
+       extracted core.
      - faults check of the sign-off run (model_ofdm at every corner).

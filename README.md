@@ -24,44 +24,56 @@ both phases conduct at once, so neither phase's duty cycle stops at 50%.
 
 ## Results
 
-The figures come from one whole `signoff run signoff/haytrack.toml` of this revision. la, fbdiv,
-rsense and bias are drawn (layout/core.py) and every bench simulates their Magic extraction,
-capacitance only. wcmp, mdcr, pcmp, stage and the allocator's kit buffers are not drawn and are
-simulated from their schematics with estimated wire loads, so signoff labels the full-circuit
-rows "met on the schematic". doc/datasheet.rst has the conditions and the block figures.
+The figures come from one whole run of `bash .ci/run` on a clean clone of this revision
+(`signoff run` of signoff/core.toml and signoff/haytrack.toml). la, fbdiv, rsense and bias are
+drawn (layout/core.py) and every bench simulates their Magic extraction, capacitance only.
+wcmp, mdcr, pcmp, stage and the allocator's kit buffers are not drawn and are simulated from
+their schematics with estimated wire loads, so signoff labels the full-circuit rows "met on the
+schematic". The model rows come from the real-number model, characterised in the same run from
+block runs on the extracted core at the same corner. doc/datasheet.rst has the conditions, the
+parameter table generated from this run (doc/parameters.rst) and the block figures.
 
 | row | limit | ss | tt | ff | source | status |
 |---|---|---|---|---|---|---|
-| track_tt, track: peak error, 1 MHz sine | 200 mV max | 71.6 mV | 64.6 mV | 49.8 mV | track, extracted core | met |
-| efficiency, same run | 45% min | 72.3% | 68.2% | 61.1% | track, extracted core | met |
-| quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 8.04 mA | | quiescent, extracted core | met |
-| quiescent_switching | 1 MHz min (tt) | | 6.0 MHz | | quiescent, extracted core | met |
-| overlap: both phases on at 3.2 V | 5% min | 48.9% | 34.2% | 22.2% | overlap, extracted core | met |
-| duty_phase1, duty_phase2 | 50 to 95% | 73.1%, 75.8% | 69.0%, 65.2% | 58.1%, 64.2% | overlap, extracted core | met |
-| phase_margin | 50 deg min | 81.4 deg | 75.7 deg | 67.2 deg | pm, extracted core | met |
-| replica_phase_margin | 45 deg min | | 47.8 deg | | replica_pm, extracted core, worst of all corners | met |
+| track_tt, track: peak error, 1 MHz sine | 200 mV max | 74.2 mV | 63.0 mV | 54.1 mV | track, extracted core | met |
+| efficiency, same run | 45% min | 72.4% | 68.8% | 60.3% | track, extracted core | met |
+| quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 8.65 mA | | quiescent, extracted core | met |
+| quiescent_switching | 1 MHz min (tt) | | 6.5 MHz | | quiescent, extracted core | met |
+| overlap: both phases on at 3.2 V | 5% min | 48.7% | 33.8% | 22.2% | overlap, extracted core | met |
+| duty_phase1, duty_phase2 | 50 to 95% | 74.8%, 73.9% | 69.4%, 64.4% | 57.3%, 64.9% | overlap, extracted core | met |
+| phase_margin | 50 deg min | 78.2 deg | 72.7 deg | 65.1 deg | pm, extracted core | met |
+| replica_phase_margin | 45 deg min | 67.6 deg | 60.5 deg | 58.6 deg | replica_pm, extracted core | met |
 | startup: reference after a 10 us ramp | 5 uA min | 10.2 uA | 11.5 uA | 16.3 uA | startup, extracted bias | met |
-| replica_error | +-5% | -2.57% worst | | +3.78% worst | replica, extracted core | met |
-| replica_mismatch, mean +- 3 sigma at tt | +-5% | | -9.9 to +10.4% | | replica, schematic (make mismatch's bench) | not met, pending |
-| core_replica_error | +-5% | -2.57% worst | | +3.78% worst | signoff/core.toml, extracted core | met |
+| replica_error | +-5% | | -1.32 to +1.19% | | replica, extracted core, -2.57 to +3.78% over all corners | met |
+| replica_mismatch, mean +- 3 sigma at tt | +-5% | | -39.6 to +39.5% | | replica, extracted core (resistor copies) | not met, pending |
+| core_replica_error | +-5% | | -1.32 to +1.19% | | signoff/core.toml, extracted core, -2.57 to +3.78% over all corners | met |
 | allocator_bench, allocator_reset | 0 | | 0, 0 | | Verilator, Icarus | met |
-| allocator slack, slow and fast, routed | 0 ns min | 0.201 ns worst | | | flow | met |
-| model rows | | | | | | not built, pending |
+| allocator slack, slow and fast, routed; route violations | 0 ns min; 0 | 0.201 ns worst | | | flow | met |
+| model_agreement | 25% max | 14.4% | 0.26% | 8.6% | model bench, model against the track run | met |
+| model_ofdm: RMS error, 3 MHz OFDM-like envelope | 5% max | 1.96% | 1.85% | 1.47% | model bench, model | met |
+| model_linear_share | 30% max | 4.91% | 5.01% | 2.79% | model bench, model | met |
+| model_ofdm_5mhz (stretch) | 7% max | 3.06% | 2.91% | 2.33% | model bench, model | met |
 
 The worst of each corner is given. signoff/pending lists every open row with its reason, its
 attempts and its best figure. The replica_mismatch row of the whole run reads the extracted core
-through resistor copies, which cannot follow a mismatch sample (-34.2 to +46.3%); the figure above
-is the schematic run with device probes. doc/budget.rst splits the tracking error among its
-sources, and doc/design_review.rst keeps the review table.
+through resistor copies, which cannot follow a mismatch sample; make mismatch's bench on the
+schematic with device probes reads the spread that the replicas have (doc/sweeps.rst). Five
+planted faults are caught: the bias start-up device left open (startup), KEEP loaded with the
+higher-current phase (allocator_bench), Ccp at a quarter (phase_margin), Ccp and Ccn at four
+times (model_ofdm) and a PMOS replica finger left out of the drawing (LVS of signoff/core.toml).
+doc/budget.rst splits the tracking error among its sources, and doc/design_review.rst keeps the
+review table.
 
-A full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and two envelope
-cycles) takes 4 min 30 s at tt on one thread of an otherwise quiet machine (track bench, core
-extracted), against 5 minutes planned. Inside the whole run, where every core is busy, the
-full-circuit runs took 7 to 12 minutes each. bash .ci/run on a clean clone took
-34 min 17 s on 8 cores: the build with the core's layout and extraction, the unit tests,
-`signoff run signoff/core.toml` (SIGNOFF PASS) and `signoff run signoff/haytrack.toml` (SIGNOFF
-OPEN, the open rows all on signoff/pending) with its three planted faults caught.
-Long sweeps are make targets, recorded in doc/sweeps.rst.
+The model bench measured 16.1 to 17.8 simulated microseconds per CPU second for the model and
+0.0136 to 0.0148 for the transistor run of the track bench, which is about 1,200 times slower. A
+full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and two envelope
+cycles) takes about 6 minutes of CPU time. bash .ci/run on a clean clone took 33 min 50 s on
+the 8 cores of this machine, against the 30 minutes aimed at. The build with the core's layout
+and extraction, the unit tests and `signoff run signoff/core.toml` (SIGNOFF PASS) took 2 min 33 s
+together. `signoff run signoff/haytrack.toml` (SIGNOFF OPEN, the open row on signoff/pending)
+took 31 min 13 s, of which its rows 16.8 minutes and its four planted faults 14.4 minutes. The
+faults run after the rows, and most of their time goes to the 18 pm runs of the Ccp fault and
+the three model runs of the model fault, each pm run solving its operating point four times.
 
 ## Pins
 
@@ -105,6 +117,10 @@ bash .ci/run          # installs what is missing and runs the test command, make
 `make build` makes the allocator's cosimulation library, the model, the core's GDS (make layout)
 and the merged extraction that the benches simulate (make pex, through `signoff extract`).
 `make test` runs the unit tests, prints signoff/pending and runs `signoff run` whole on each
-configuration in signoff/. `make track CORNER=ss` runs the tracking bench at another corner, and
-`make mismatch` the 30-sample replica run at ss. The datasheet's plots need matplotlib
-(`make plots`), which CI does not install.
+configuration in signoff/. `make track CORNER=ss` runs the tracking bench at another corner.
+The long runs are make targets recorded in doc/sweeps.rst: `make mismatch` (30-sample replica
+run at ss), `make dcstep`, `make ramp` and `make crossed` (each block's shortest bench at eight
+crossed corners). `make alloc-decode` reads the allocator's decode delay from the routed
+result of `bash flow/run.sh`. `make datasheet` writes the datasheet's parameter table from the
+values of the whole runs, and `make plots` its curves, which need matplotlib (not installed by
+CI). benches/datasheet.toml holds the noise estimate and the replica sweep.
