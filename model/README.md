@@ -3,10 +3,10 @@
 The model is a real-number SystemVerilog description of haytrack in which every block is one
 module carrying the equation of the part it stands for. All states advance together by forward
 Euler at a fixed step of 50 ps. The allocator inside the model is rtl/alloc.sv itself, so the
-model switches the phases exactly as the logic does. The model bench measured 18.1 simulated
-microseconds per CPU second for the model and 0.0166 for the transistors (extracted core, other
-blocks schematic) at tt, about 1,100 times faster, so long records (the OFDM-like envelopes) are
-simulated here.
+model switches the phases exactly as the logic does. In the whole signoff run the model bench
+measured 16.1 to 17.8 simulated microseconds per CPU second for the model and 0.0136 to 0.0148
+for the transistors (extracted core, other blocks schematic), so the model runs 1,100 to 1,300
+times faster and long records (the OFDM-like envelopes) are simulated here.
 
 ## Blocks and equations
 
