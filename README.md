@@ -25,7 +25,8 @@ both phases conduct at once, so neither phase's duty cycle stops at 50%.
 ## Results
 
 The figures come from one whole run of `bash .ci/run` on a clean clone of this revision
-(`signoff run` of signoff/core.toml and signoff/haytrack.toml). la, fbdiv, rsense and bias are
+(`signoff run` of signoff/core.toml and signoff/haytrack.toml); an earlier clean-clone run of the
+same circuits gave the same values to every printed digit. la, fbdiv, rsense and bias are
 drawn (layout/core.py) and every bench simulates their Magic extraction, capacitance only.
 wcmp, mdcr, pcmp, stage and the allocator's kit buffers are not drawn and are simulated from
 their schematics with estimated wire loads, so signoff labels the full-circuit rows "met on the
@@ -67,12 +68,12 @@ review table.
 The model bench measured 16.1 to 17.8 simulated microseconds per CPU second for the model and
 0.0136 to 0.0148 for the transistor run of the track bench, which is about 1,200 times slower. A
 full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and two envelope
-cycles) takes about 6 minutes of CPU time. bash .ci/run on a clean clone took 33 min 50 s on
+cycles) takes about 6 minutes of CPU time. bash .ci/run on a clean clone took 31 min 26 s on
 the 8 cores of this machine, against the 30 minutes aimed at. The build with the core's layout
-and extraction, the unit tests and `signoff run signoff/core.toml` (SIGNOFF PASS) took 2 min 33 s
+and extraction, the unit tests and `signoff run signoff/core.toml` (SIGNOFF PASS) took 2 min 40 s
 together. `signoff run signoff/haytrack.toml` (SIGNOFF OPEN, the open row on signoff/pending)
-took 31 min 13 s, of which its rows 16.8 minutes and its four planted faults 14.4 minutes. The
-faults run after the rows, and most of their time goes to the 18 pm runs of the Ccp fault and
+spent 15.2 minutes on its rows and 13.5 minutes on its four planted faults, which run after the
+rows. Most of the faults' time goes to the 18 pm runs of the Ccp fault and
 the three model runs of the model fault, each pm run solving its operating point four times.
 
 ## Pins
