@@ -20,27 +20,27 @@ envelope cycles and prints each part.
    * - amplifier bandwidth
      - 80 mV
      - lag_mv, amplitude of the error at the envelope fundamental
-     - 57.3 mV
-     - 61.6 mV
-     - 44.2 mV
+     - 56.8 mV
+     - 61.4 mV
+     - 44.8 mV
    * - ripple
      - 40 mV
      - ripple_mv, peak of what the envelope harmonics leave
-     - 12.9 mV
-     - 10.3 mV
-     - 10.3 mV
+     - 12.6 mV
+     - 10.9 mV
+     - 10.5 mV
    * - sense gain
      - 25 mV
      - offset_mv, the error's DC part, and div_gain_err_pct of the pm bench times the 3.6 V peak
-     - 0.3 mV and 6.8 mV
+     - 0.4 mV and 6.8 mV
      - 0.9 mV and 15.8 mV
-     - 0.5 mV and 12.9 mV
+     - 0.4 mV and 13.0 mV
    * - slew shortfall
      - 40 mV
      - harmonics_mv, peak of the second to fifth envelope harmonics of the error
-     - 2.8 mV
-     - 3.7 mV
      - 1.7 mV
+     - 2.8 mV
+     - 2.2 mV
    * - reserve
      - 15 mV
      -
@@ -50,12 +50,12 @@ envelope cycles and prints each part.
    * - total
      - 200 mV
      - error_peak_mv
-     - 64.6 mV
-     - 71.6 mV
-     - 49.8 mV
+     - 63.0 mV
+     - 74.2 mV
+     - 54.1 mV
 
 The lines do not add to the total, because their peaks fall at different times. The lag line
-matches the loop: a crossover of 28.3 to 37.4 MHz at the window current (pm bench) is a
+matches the loop: a crossover of 26.5 to 35.4 MHz at the window current (pm bench) is a
 closed-loop delay of about 4 to 6 ns, and 1.55 V x 2 pi x 1 MHz x 5.9 ns is 57 mV. The divider
 term is the worst gain error between 0.1 and 3 MHz, so it is part of the lag line's
 fundamental rather than a separate peak.
@@ -64,5 +64,6 @@ The replica sensor does not enter the tracking error directly. Its ratio error m
 of net amplifier current that the hysteretic loop holds, and so the amplifier's mean current
 and the slew line. The replica bench reads -2.6 to +3.8% over the corners at 5 to 80 mA.
 
-Source of the figures: the track, pm and replica benches of one whole signoff run, with la,
-fbdiv, rsense and bias extracted and the other blocks on the schematic, at tt, ss and ff.
+Source of the figures: the track, pm and replica benches of the whole signoff run of the final
+clean-clone run of bash .ci/run, with la, fbdiv, rsense and bias extracted and the other blocks
+on the schematic, at tt, ss and ff.

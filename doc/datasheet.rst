@@ -155,7 +155,7 @@ Drawn core
      - 148,470 um2
      - DRC clean in KLayout and Magic, LVS match in netgen
    * - rsense
-     - 138,950 um2
+     - 141,570 um2
      - DRC clean in KLayout and Magic, LVS match in netgen
    * - fbdiv
      - 20,680 um2
@@ -164,8 +164,10 @@ Drawn core
      - 14,023 um2
      - DRC clean in KLayout and Magic, LVS match in netgen
 
-The areas and checks come from `signoff run signoff/core.toml`. The extracted wiring on the loop
-nets of la is 497 fF on xp, 252 fF on xn and about 480 fF on OUT without the MIM plates.
+The areas and checks come from `signoff run signoff/core.toml` in the final clean-clone run. The
+extracted wiring on the loop nets of la read 497 fF on xp, 252 fF on xn and about 480 fF on OUT
+without the MIM plates in the extraction before Rzp was widened to 4 um, which was not read
+again.
 
 Operating conditions
 --------------------
