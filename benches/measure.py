@@ -212,21 +212,31 @@ BENCHES = {"track": track_figures, "quiescent": quiescent_figures, "overlap": ov
            "dcstep": dcstep_figures, "ramp": ramp_figures}
 
 
+def run_folder(path, error=MeasureError):
+    """The run folder of a post script, which signoff names in SIGNOFF_DIR."""
+    if not path:
+        raise error("no run folder: give --dir or set SIGNOFF_DIR")
+    return path
+
+
+def report(program, compute, error=MeasureError):
+    """Print the figures that compute returns as signoff reads them, or the reason it failed. Returns the exit code."""
+    try:
+        figures = compute()
+    except error as failure:
+        print(f"{program}: {failure}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of a full-circuit bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", ""))
     args = parser.parse_args(argv)
-    try:
-        if not args.dir:
-            raise MeasureError("no run folder: give --dir or set SIGNOFF_DIR")
-        figures = BENCHES[args.bench](load(os.path.join(args.dir, f"{args.bench}.dat")))
-    except MeasureError as error:
-        print(f"measure.py: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("measure.py", lambda: BENCHES[args.bench](load(os.path.join(run_folder(args.dir), f"{args.bench}.dat"))))
 
 
 if __name__ == "__main__":

@@ -112,18 +112,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="output noise figures of the noise bench")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", ""))
     args = parser.parse_args(argv)
-    try:
-        if not args.dir:
-            raise NoiseError("no run folder: give --dir or set SIGNOFF_DIR")
-        frequency, density = load_spectrum(os.path.join(args.dir, "noise.dat"))
-        figures = noise_figures(frequency, density, load_parts(os.path.join(args.dir, "noise_parts.dat")))
-    except NoiseError as error:
-        print(f"noise.py: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
 
+    def compute():
+        folder = measure.run_folder(args.dir, NoiseError)
+        frequency, density = load_spectrum(os.path.join(folder, "noise.dat"))
+        return noise_figures(frequency, density, load_parts(os.path.join(folder, "noise_parts.dat")))
+
+    return measure.report("noise.py", compute, NoiseError)
 
 if __name__ == "__main__":
     sys.exit(main())

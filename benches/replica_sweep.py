@@ -65,17 +65,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="replica ratio error over the amplifier current")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", ""))
     args = parser.parse_args(argv)
-    try:
-        if not args.dir:
-            raise SweepError("no run folder: give --dir or set SIGNOFF_DIR")
-        figures = sweep_figures(load(os.path.join(args.dir, "replica_sweep.dat")))
-    except SweepError as error:
-        print(f"replica_sweep.py: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return measure.report("replica_sweep.py", lambda: sweep_figures(load(os.path.join(
+        measure.run_folder(args.dir, SweepError), "replica_sweep.dat"))), SweepError)
 
 if __name__ == "__main__":
     sys.exit(main())
