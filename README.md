@@ -68,13 +68,14 @@ review table.
 The model bench measured 16.1 to 17.8 simulated microseconds per CPU second for the model and
 0.0136 to 0.0148 for the transistor run of the track bench, which is about 1,200 times slower. A
 full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and two envelope
-cycles) takes about 6 minutes of CPU time. bash .ci/run on a clean clone took 31 min 26 s on
-the 8 cores of this machine, against the 30 minutes aimed at. The build with the core's layout
-and extraction, the unit tests and `signoff run signoff/core.toml` (SIGNOFF PASS) took 2 min 40 s
-together. `signoff run signoff/haytrack.toml` (SIGNOFF OPEN, the open row on signoff/pending)
-spent 15.2 minutes on its rows and 13.5 minutes on its four planted faults, which run after the
-rows. Most of the faults' time goes to the 18 pm runs of the Ccp fault and
-the three model runs of the model fault, each pm run solving its operating point four times.
+cycles) takes about 6 minutes of CPU time. bash .ci/run on a clean clone took 28 min 43 s on
+the 8 cores of this machine, within the 30 minutes aimed at, and an earlier clean-clone run of
+the same circuits 31 min 26 s. The build with the core's layout and extraction, the unit tests
+and `signoff run signoff/core.toml` (SIGNOFF PASS) took 2 min 39 s together.
+`signoff run signoff/haytrack.toml` (SIGNOFF OPEN, the open row on signoff/pending) spent
+15.0 minutes on its rows and 11.0 minutes on its four planted faults, which run after the rows.
+Most of the faults' time goes to the 18 pm runs of the Ccp fault and the three model runs of the
+model fault, each pm run solving its operating point four times.
 
 ## Pins
 
