@@ -76,8 +76,9 @@ the run that shows the fix and, where that run exists, its figure.
      - Replica mismatch at ss, -30 C, 5 mA. The plan's 4.96% at tt becomes 5.3 to 5.7%.
      - serious
      - Output PMOS of 2600/1.6 um with a 26/1.6 um replica, 3.8% at ss in the budget.
-     - replica_mismatch at tt: -19.1 to +18.9% at 5 mA, not met and pending. The 30-sample run
-       at ss (make mismatch) has not been run.
+     - replica_mismatch at tt: -19.1 to +18.9% at 5 mA in the first cut, not met and pending.
+       make mismatch (30 samples at ss, schematic with device probes) read -11.4 to +15.3% at
+       5 mA and 0.5 V on the revision before the sensing-chain changes (doc/sweeps.rst).
    * - 8
      - DC output of 2.38 V into 50 ohm at tt, just below a DUTY threshold of VDDH/2 - 0.1 V.
        With Cm high only one phase conducts, and through the phase resistance it carries less
