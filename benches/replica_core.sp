@@ -24,29 +24,61 @@ xl2 rff2 out phase_inductor
 Csw2 rff2 0 2p
 Isrc out 0 {isrc}
 
-* current probes
-* An extracted rsense has no device names to probe, so each current is read from a copy of the
-* resistor that carries it, driven with the voltage across the original by a controlled source
-* whose inputs draw nothing. The copies are single bodies of the same size, as drawn in the core.
-Ersb rsb_copy 0 xrs.rsb 0 1 $ grounded segment of R_S, whole sense current
-xrsb_copy rsb_copy 0 0 sky130_fd_pr__res_high_po w=2 l=4.92
-Err3 rr3_copy 0 VDDH xrs.sp3 1 $ offset branch, all 25 units of Rr3
-xrr3_copy rr3_copy 0 0 sky130_fd_pr__res_high_po w=2 l=153 m=25 mult=25
+* calibration currents into inner nets of rsense, off at the first operating point
+* Each known current, into rsb, into VISNS or into sp3, moves the three nodes by amounts that obey
+* one relation, a dV(rsb) + r dV(sp3) + g dV(VISNS) = I, with a = 1/Rsb and r = 1/Rr3 of this
+* sample and g the conductance of the other sources on VISNS. Three injections give a, r and g.
+Irsb 0 xrs.rsb 0
+Ivisns 0 visns 0
+Isp3 0 xrs.sp3 0
+
+* differences of millivolts carry the reading
+.options reltol=1e-6 abstol=1e-14 vntol=1e-9
 
 .control
 op
+let vrsb = v(xrs.rsb)
+let vsp3 = v(xrs.sp3)
+let vddh = v(VDDH)
+let vvis = v(visns)
+let ila = i(vmeas)
+let irep = i(vrepp) - i(vrepn)
+alter irsb dc = 10u
+op
+let p1 = v(xrs.rsb) - op1.vrsb
+let p2 = v(xrs.sp3) - op1.vsp3
+let p3 = v(visns) - op1.vvis
+alter irsb dc = 0
+alter ivisns dc = 10u
+op
+let q1 = v(xrs.rsb) - op1.vrsb
+let q2 = v(xrs.sp3) - op1.vsp3
+let q3 = v(visns) - op1.vvis
+alter ivisns dc = 0
+alter isp3 dc = 10u
+op
+let s1 = v(xrs.rsb) - op1.vrsb
+let s2 = v(xrs.sp3) - op1.vsp3
+let s3 = v(visns) - op1.vvis
+let p1 = op2.p1
+let p2 = op2.p2
+let p3 = op2.p3
+let q1 = op3.q1
+let q2 = op3.q2
+let q3 = op3.q3
+let det = p1*(q2*s3 - q3*s2) - p2*(q1*s3 - q3*s1) + p3*(q1*s2 - q2*s1)
+let a = 10u*((q2*s3 - q3*s2) - p2*(s3 - q3) + p3*(s2 - q2))/det
+let r = 10u*(p1*(s3 - q3) - (q1*s3 - q3*s1) + p3*(q1 - s1))/det
+let irsb = a*op1.vrsb
+let ioff = r*(op1.vddh - op1.vsp3)
 
 * The grounded segment of R_S carries the whole sense current, clip included. The offset is the
 * current that this sample's own offset branch delivers, so its spread is not counted as ratio error.
-let irs = -i(ersb)
-let ioff = -i(err3)
-let ila = i(vmeas)
-let err = 100*(100*(irs - ioff)/ila - 1)
+let err = 100*(100*(irsb - ioff)/op1.ila - 1)
 echo "ratio_error_pct = $&err"
 
 * the same ratio taken at the replica pins, before rsense
-let irep = i(vrepp) - i(vrepn)
-let laerr = 100*(100*irep/ila - 1)
+let laerr = 100*(100*op1.irep/op1.ila - 1)
 let ioffua = 1e6*ioff
 echo "replica_only_error_pct = $&laerr"
 echo "offset_ua = $&ioffua"

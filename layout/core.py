@@ -527,8 +527,7 @@ def rsense():
         return (*sizes[name], 1)[2]
 
     # Every resistor is one body. A joint between pieces would add a contact head (160 ohm at
-    # w = 2) that the schematic lacks, and benches/replica_core.sp reads the offset through a
-    # one-body copy of Rr3.
+    # w = 2) that the schematic lacks.
     def pieces(name, a, b):
         width, total = sizes[name][:2]
         return [(width, total, a, b, 1)] * count(name)
