@@ -35,8 +35,8 @@ Vstim stim_src 0 pwl(0 {vtop} 2u {vtop} 12u {vbot} 22u {vtop} 22.5u {vtop}
 + 22.56u {vbot} 22.6u {vtop} 22.66u {vbot} 22.7u {vtop} 22.76u {vbot} 22.8u {vtop})
 Rstim stim_src stim 50
 
-xrs repp repp repn repn out visns VDDH 0 ibrs rsense
-xdut visns cm cmh vddh_wc VDDL 0 ibwc wcmp
+xrs repp repp repn repn out visns ith VDDH 0 ibrs rsense
+xdut visns cm cmh ith vddh_wc VDDL 0 ibwc wcmp
 
 * next stages: allocator input buffer on CM, pcmp select gates on CMH, and the top-level wires
 xbuf cm 0 0 VDDL VDDL cm_buf sky130_fd_sc_hd__buf_2

@@ -15,8 +15,8 @@ Rs env inp 50
 xla inp fb outla repp repn rff1 rff2 VDDH 0 ibla la
 Vmeas outla out 0
 xdiv out fb 0 fbdiv
-xrs repp repp repn repn out visns VDDH 0 ibrs rsense
-xwc visns cm cmh VDDH VDDL 0 ibwc wcmp
+xrs repp repp repn repn out visns ith VDDH 0 ibrs rsense
+xwc visns cm cmh ith VDDH VDDL 0 ibwc wcmp
 * stages off, as when the amplifier carries the load: the switch nodes float on the inductors
 xl1 rff1 out phase_inductor
 Csw1 rff1 0 2p
@@ -42,7 +42,7 @@ op
 alter isrc dc = -4m
 op
 let slope = (v(visns) - op1.v(visns))/(i(vmeas) - op1.i(vmeas))
-let upper_node = op1.i(vmeas) + (op1.v(xwc.upper) - op1.v(visns))/slope
+let upper_node = op1.i(vmeas) + (op1.v(ith) - op1.v(visns))/slope
 let lower_node = op1.i(vmeas) + (op1.v(xwc.lower) - op1.v(visns))/slope
 let divider = op1.i(vmeas)
 

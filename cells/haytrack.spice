@@ -7,10 +7,10 @@ xbias VDDH VSS iref ib_la ib_rs ib_wc ib_md1 ib_md2 ib_pc bias
 * the replica loops close through repp and repn here, so a bench can open them
 xla VENV fb VOUT repp repn SW1 SW2 VDDH VSS ib_la la
 xdiv VOUT fb VSS fbdiv
-xrs repp repp repn repn VOUT visns VDDH VSS ib_rs rsense
+xrs repp repp repn repn VOUT visns ith VDDH VSS ib_rs rsense
 
 * hysteretic control
-xwc visns cm cmh VDDH VDDL VSS ib_wc wcmp
+xwc visns cm cmh ith VDDH VDDL VSS ib_wc wcmp
 
 * phase current sensing and comparators
 xmd1 SW1 VOUT isns1 VDDH VSS ib_md1 mdcr
@@ -27,6 +27,7 @@ xst2 c2 EN SW2 VDDH VDDL VSS stage
 * wire load estimates between blocks
 cw_fb fb VSS 20f
 cw_visns visns VSS 40f
+cw_ith ith VSS 40f
 cw_cm cm VSS 30f
 cw_cmh cmh VSS 30f
 cw_isns1 isns1 VSS 40f
@@ -38,4 +39,5 @@ cw_c2 c2 VSS 40f
 cw_sw1 SW1 VSS 0.5p
 cw_sw2 SW2 VSS 0.5p
 cw_vout VOUT VSS 1p
+
 .ends haytrack

@@ -1,4 +1,4 @@
-.subckt rsense REPP REPPS REPN REPNS VOUT VISNS VDDH VSS IB
+.subckt rsense REPP REPPS REPN REPNS VOUT VISNS ITH VDDH VSS IB
 
 * reference from IB, degenerated so the offset ratio rests on resistor matching
 XMr0 x0 IB sr0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long, 80 um2, and light on IB
@@ -15,6 +15,11 @@ XRr2 VDDH sp2 VSS sky130_fd_pr__res_high_po w=2 l=153 $ 25 kohm
 XMr3 o3 vbo sp3 VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 m=25 mult=25 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRr3 VDDH sp3 VSS sky130_fd_pr__res_high_po w=2 l=153 m=25 mult=25 $ 25 units of Rr2, so width bias cancels
 XMr3c VISNS vcq o3 o3 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ one device, light on VISNS
+* threshold current of wcmp, 2 x IB, two more units of the offset array
+* The window's position in amplifier current then rests on the matching of units of one array.
+XMth cth vbo sth VDDH sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 m=2 mult=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRth VDDH sth VSS sky130_fd_pr__res_high_po w=2 l=153 m=2 mult=2
+XMthc ITH vcq cth cth sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of Mr3c
 
 * bias lines, 6 uA units
 XMr4 x4 IB sr4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -1,4 +1,4 @@
-.subckt wcmp VISNS CM CMH VDDH VDDL VSS IB
+.subckt wcmp VISNS CM CMH UPPER VDDH VDDL VSS IB
 
 * bias
 * IB lands on a degenerated diode as in rsense, and every copy of it is made the same way,
@@ -18,18 +18,8 @@ xcpb VDDH pbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 xccq VDDH vcq sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
 * threshold current, 2 x IB
-* The threshold current has its own gate line. On a shared line the switching comparators
-* moved both thresholds by 20 to 30 mV.
-xntc tref IB xt xt sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xnt xt IB st VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrt st VSS VSS sky130_fd_pr__res_high_po w=2 l=153
-xptc tref vcq ot ot sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ holds the drain of xpt where xpto sits
-xpt ot tref spt VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ 512 um2, degenerated so the ratio rests on the resistors
-xrpt VDDH spt VSS sky130_fd_pr__res_high_po w=2 l=153 $ 25 kohm
-xpto oo tref spo VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 m=2 mult=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
-xrpo VDDH spo VSS sky130_fd_pr__res_high_po w=2 l=153 m=2 $ two units of xrpt, so width bias cancels
-xptoc upper vcq oo oo sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 m=2 mult=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-xcpt VDDH tref sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+* ITH of rsense, two units of its offset array, enters the string at its top, so the port is the
+* upper threshold node itself.
 
 * thresholds
 * R_S of rsense is two heads in 5 kohm, so the string is built of 2.5 kohm units of the same width
@@ -115,7 +105,6 @@ xncm CM latch_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 cw_upper upper VSS 0.04p $ wire load estimate
 cw_lower lower VSS 0.04p $ wire load estimate
 cw_pbias pbias VSS 0.03p $ wire load estimate
-cw_tref tref VSS 0.02p $ wire load estimate
 cw_vcq vcq VSS 0.02p $ wire load estimate
 cw_set set VSS 0.02p $ wire load estimate
 cw_reset reset VSS 0.02p $ wire load estimate

@@ -500,6 +500,7 @@ def rsense():
         # reference, offset and bias lines
         "Mr0": (10, 8), "Mr0c": (40, 1), "Mr1": (10, 8), "Mr1c": (40, 1),
         "Mr2c": (4, 1), "Mr2": (16, 2), "Mr3": (16, 2, 25), "Mr3c": (100, 1),
+        "Mth": (16, 2, 2), "Mthc": (4, 1, 2),
         "Mr4": (10, 8), "Mr4c": (40, 1), "Mr5": (12, 2, 2), "Mr6": (12, 2, 2), "Mr7": (4, 2, 2),
         "Mr8": (12, 2), "Mr9": (3, 4), "Mr10": (4, 2), "Mr11": (4, 4), "Mr12": (4, 2),
         "Mr13": (1.5, 5), "Mr18": (4, 2), "Mr19": (2, 4), "Mr16": (4, 2), "Mr17": (1.5, 12),
@@ -516,12 +517,13 @@ def rsense():
         "Mnd": (20, 4), "Mndc": (40, 1), "Mnm": (20, 4), "Mnmc": (40, 1),
         "Msd": (16, 2, 2), "Msdc": (4, 1, 2), "Msnd": (20, 8, 2), "Msn": (20, 8, 2), "Mcl": (200, 1),
         # resistors (width, length, m) and capacitors
-        "Rr0": (2, 153), "Rr1": (2, 153), "Rr2": (2, 153), "Rr3": (2, 153, 25), "Rr4": (0.5, 38),
+        "Rr0": (2, 153), "Rr1": (2, 153), "Rr2": (2, 153), "Rr3": (2, 153, 25), "Rth": (2, 153, 2),
+        "Rr4": (0.5, 38),
         "Rvr": (1, 50), "Rzp": (1, 12), "Rzn": (1, 24), "Rib1": (2, 153, 2), "Rsd": (2, 153, 2),
         "Rsa": (2, 23.38), "Rsb": (2, 4.92),
         "Cvr": (22, 22), "Cmp": (31.7, 31.7), "Cmn": (22.4, 22.4),
     }
-    floor = Floor("rsense", ["REPP", "REPPS", "REPN", "REPNS", "VOUT", "VISNS", "VDDH", "VSS", "IB"])
+    floor = Floor("rsense", ["REPP", "REPPS", "REPN", "REPNS", "VOUT", "VISNS", "ITH", "VDDH", "VSS", "IB"])
 
     def count(name):
         return (*sizes[name], 1)[2]
@@ -580,7 +582,8 @@ def rsense():
         ("Mr19", "VDDH", "vcs", "vcs"), ("Mr17", "VDDH", "vcl", "vcl"),
     ]))]), gap=6.0)
     floor.add(mos_band("p", [("VDDH", segments(sizes, [
-        ("Mr2", "sp2", "o2", "vbo"), ("Mr3", "sp3", "o3", "vbo"), ("Mib1", "si1", "c1", "vbo"), ("Msd", "si3", "c3", "vbo"),
+        ("Mr2", "sp2", "o2", "vbo"), ("Mr3", "sp3", "o3", "vbo"), ("Mth", "sth", "cth", "vbo"),
+        ("Mib1", "si1", "c1", "vbo"), ("Msd", "si3", "c3", "vbo"),
         ("Mcpa", "tap", "oap", "vcp"), ("Mcpb", "tbp", "gp", "vcp"),
         ("Mcpa", "tan", "oan", "vcp"), ("Mcpb", "tbn", "gn", "vcp"),
     ]))]))
@@ -591,6 +594,7 @@ def rsense():
     floor.add(mos_band("p", [
         ("o2", segments(sizes, [("Mr2c", "o2", "vbo", "vcq")])),
         ("o3", segments(sizes, [("Mr3c", "o3", "VISNS", "vcq")])),
+        ("cth", segments(sizes, [("Mthc", "cth", "ITH", "vcq")])),
         ("tpp", segments(sizes, [("Mpa", "tpp", "bap", "REPPS"), ("Mpb", "tpp", "bbp", "VOUT")])),
         ("tpn", segments(sizes, [("Mpa", "tpn", "ban", "REPNS"), ("Mpb", "tpn", "bbn", "VOUT")])),
         ("gp", segments(sizes, [("Mgc", "gp", "VSS", "vcn")])),
@@ -605,9 +609,12 @@ def rsense():
         ("VISNS", segments(sizes, [("Mcl", "VISNS", "rsb", "vcl")])),
     ]), gap=2.5)
 
-    # resistors: the offset unit among its 25 copies, the rest beside them
+    # resistors: the offset unit at the centre of its 25 copies, a threshold unit either side of
+    # them, the rest beside them
     offset = pieces("Rr3", "VDDH", "sp3")
     offset = offset[:12] + pieces("Rr2", "VDDH", "sp2") + offset[12:]
+    threshold = pieces("Rth", "VDDH", "sth")
+    offset = threshold[:1] + offset + threshold[1:]
     floor.add(res_band(*resistors(
         offset + pieces("Rr0", "sr0", "VSS") + pieces("Rr1", "sr1", "VSS") + pieces("Rib1", "VDDH", "si1")
         + pieces("Rsd", "VDDH", "si3") + pieces("Rr4", "sr4", "VSS") + pieces("Rvr", "nvr", "VSS")
