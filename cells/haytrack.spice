@@ -40,4 +40,16 @@ cw_sw1 SW1 VSS 0.5p
 cw_sw2 SW2 VSS 0.5p
 cw_vout VOUT VSS 1p
 
+* wire load estimates of the lines between drawn cells
+* 0.1 fF/um, a 0.4 um met2 track at the high-cap figures of Magic's sky130 extraction (23.5 aF/um2
+* and 46 aF/um each edge). Lengths take la and rsense beside the bias cell: the replica lines cross
+* la, about 400 um, and the bias lines run about 500 um to la and rsense and 1 mm to the others.
+cw_repp repp VSS 40f
+cw_repn repn VSS 40f
+cw_ib_la ib_la VSS 50f
+cw_ib_rs ib_rs VSS 50f
+cw_ib_wc ib_wc VSS 100f
+cw_ib_md1 ib_md1 VSS 100f
+cw_ib_md2 ib_md2 VSS 100f
+cw_ib_pc ib_pc VSS 100f
 .ends haytrack
