@@ -11,7 +11,8 @@ Venv env 0 {vout/2}
 Rs env inp 50
 xla inp fb out repp repn sw1 sw2 VDDH 0 ibla la
 xdiv out fb 0 fbdiv
-xrs repp repp repn repn out visns 0 VDDH 0 ibrs rsense
+xrs repp repp repn repn out visns ith VDDH 0 ibrs rsense
+xstring ith 0 threshold_string
 Cvis visns 0 0.3p $ window comparator input
 xload out 0 pa_load
 Vph1 ph1 0 dc {vout*1.01} ac {pac}

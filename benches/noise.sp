@@ -16,7 +16,8 @@ Rs env inp 50
 * amplifier, divider and replica sensing
 xla inp fb out repp repn sw1 sw2 VDDH 0 ibla la
 xdiv out fb 0 fbdiv
-xrs repp repp repn repn out visns 0 VDDH 0 ibrs rsense
+xrs repp repp repn repn out visns ith VDDH 0 ibrs rsense
+xstring ith 0 threshold_string
 Cvis visns 0 0.3p $ window comparator input
 xload out 0 pa_load
 

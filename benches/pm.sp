@@ -18,7 +18,8 @@ xbiasa VDDH 0 irefa iba ibra ibwa ibm1a ibm2a ibpa bias
 xloadsa ibwa ibm1a ibm2a ibpa 0 bias_loads
 xlaa inpa inna outa reppa repna sw1a sw2a VDDH 0 iba la
 xdiva outa fba 0 fbdiv
-xrsa reppa reppa repna repna outa visnsa 0 VDDH 0 ibra rsense
+xrsa reppa reppa repna repna outa visnsa itha VDDH 0 ibra rsense
+xstringa itha 0 threshold_string
 Cvisa visnsa 0 0.3p $ window comparator input
 xloada outa 0 pa_load
 Vph1a ph1a 0 {vout*1.01}
@@ -43,7 +44,8 @@ xloads ibw ibm1 ibm2 ibp 0 bias_loads
 Rs ENV inp 50
 xla inp inn out repp repn sw1 sw2 VDDH 0 ib la
 xdiv out fb 0 fbdiv
-xrs repp repp repn repn out visns 0 VDDH 0 ibr rsense
+xrs repp repp repn repn out visns ith VDDH 0 ibr rsense
+xstring ith 0 threshold_string
 Cvis visns 0 0.3p $ window comparator input
 Cdec out 0 200p
 Vph1 ph1 0 {vout - iamp/2}

@@ -15,7 +15,8 @@ Vmeas outla out 0
 Vrepp repp_la repp 0
 Vrepn repn repn_la 0
 xdiv out fb 0 fbdiv
-xrs repp repp repn repn out visns 0 VDDH 0 ibrs rsense
+xrs repp repp repn repn out visns ith VDDH 0 ibrs rsense
+xstring ith 0 threshold_string
 Cvis visns 0 0.3p $ window comparator input
 * stages off, as when the amplifier carries the load: the switch nodes float on the inductors
 xl1 rff1 out phase_inductor

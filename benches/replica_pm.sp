@@ -12,7 +12,8 @@ Venv env 0 {vout/2}
 Rs env inp 50
 xla inp fb out repp repn rff1 rff2 VDDH 0 ibla la
 xdiv out fb 0 fbdiv
-xrs repp repps repn repns out visns 0 VDDH 0 ibrs rsense
+xrs repp repps repn repns out visns ith VDDH 0 ibrs rsense
+xstring ith 0 threshold_string
 Cvis visns 0 0.3p $ window comparator input
 * stages off, as when the amplifier carries the load: the switch nodes float on the inductors
 xl1 rff1 out phase_inductor

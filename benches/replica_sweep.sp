@@ -13,7 +13,8 @@ Rs env inp 50
 xla inp fb outla repp_la repn_la rff1 rff2 VDDH 0 ibla la
 Vmeas outla out 0
 xdiv out fb 0 fbdiv
-xrs repp_la repp_la repn_la repn_la out visns 0 VDDH 0 ibrs rsense
+xrs repp_la repp_la repn_la repn_la out visns ith VDDH 0 ibrs rsense
+xstring ith 0 threshold_string
 Cvis visns 0 0.3p $ window comparator input
 * stages off, as when the amplifier carries the load: the switch nodes float on the inductors
 xl1 rff1 out phase_inductor

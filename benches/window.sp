@@ -22,58 +22,44 @@ xl1 rff1 out phase_inductor
 Csw1 rff1 0 2p
 xl2 rff2 out phase_inductor
 Csw2 rff2 0 2p
-Isrc out 0 0
 
-* next stages: allocator input buffer on CM, pcmp select gates on CMH
+* amplifier output current, up through both thresholds and back at 0.5 mA/us
+* The sense path takes 19 to 23 ns from the amplifier current to CM at tt, so each edge reads about
+* 0.01 mA beyond its threshold, upward at the upper one and downward at the lower one.
+Isrc out 0 pwl(0 -6m 1u -6m 18u 2.5m 35u -6m)
+
+* next stages: allocator input buffer on CM, pcmp select gates on CMH, and the top-level wires
 xbuf cm 0 0 VDDL VDDL cm_buf sky130_fd_sc_hd__buf_2
 cbuf cm_buf 0 5f
+ccm cm 0 30f
 ccmh cmh 0 50f
+cvisns visns 0 40f
+cith ith 0 40f
 
-.options reltol=1e-6 abstol=1e-14 vntol=1e-9
+.save i(vmeas) v(cm) v(VDDL)
+.tran 10n 35u 0 20n
 
-* Each threshold is the amplifier current at which the first stage of its comparator balances,
-* found from operating points of this sample. It holds the bias copies, the offset and threshold
-* currents, R_S and the string, the replicas and mirrors, and the input pair and loads of each
-* comparator. The second stages, whose offsets reach the input divided by the first stage's gain,
-* and the loop delay's overshoot are not in it.
+* Each threshold is the amplifier current at the CM edge that it sets, so the comparators' own
+* offsets and the bias, offset and threshold currents, R_S, the string, the replicas and the
+* mirrors of this sample are all in it.
 .control
-* VISNS against amplifier current, and the threshold nodes
-op
-alter isrc dc = -4m
-op
-let slope = (v(visns) - op1.v(visns))/(i(vmeas) - op1.i(vmeas))
-let upper_node = op1.i(vmeas) + (op1.v(ith) - op1.v(visns))/slope
-let lower_node = op1.i(vmeas) + (op1.v(xwc.lower) - op1.v(visns))/slope
-let divider = op1.i(vmeas)
-
-* balance of each first stage, from two points 0.25 mA either side of its node
-let target = op2.upper_node - op2.divider - 0.25m
-alter isrc dc = $&target
-op
-let target = op2.upper_node - op2.divider + 0.25m
-alter isrc dc = $&target
-op
-let target = op2.lower_node - op2.divider - 0.25m
-alter isrc dc = $&target
-op
-let target = op2.lower_node - op2.divider + 0.25m
-alter isrc dc = $&target
-op
-let du3 = op3.v(xwc.d1u) - op3.v(xwc.d2u)
-let du4 = op4.v(xwc.d1u) - op4.v(xwc.d2u)
-let dl5 = op5.v(xwc.d1l) - op5.v(xwc.d2l)
-let dl6 = v(xwc.d1l) - v(xwc.d2l)
-let upper = op3.i(vmeas) - du3*(op4.i(vmeas) - op3.i(vmeas))/(du4 - du3)
-let lower = op5.i(vmeas) - dl5*(i(vmeas) - op5.i(vmeas))/(dl6 - dl5)
+run
+let half = v(vddl)[0]/2
+let t_up = 0
+let t_down = 0
+meas tran t_up when v(cm)=$&half rise=1 > /dev/null
+meas tran t_down when v(cm)=$&half fall=1 > /dev/null
+if t_up < 1u or t_up > 18u or t_down < 18u
+  echo "window: CM did not switch once each way on the ramps"
+  quit
+end
+meas tran upper find i(vmeas) at=$&t_up > /dev/null
+meas tran lower find i(vmeas) at=$&t_down > /dev/null
 let window_upper_ma = 1000*upper
 let window_lower_ma = 1000*lower
 let window_ma = 1000*(upper - lower)
-let upper_node_ma = 1000*op2.upper_node
-let lower_node_ma = 1000*op2.lower_node
 echo "window_upper_ma = $&window_upper_ma"
 echo "window_lower_ma = $&window_lower_ma"
 echo "window_ma = $&window_ma"
-echo "upper_node_ma = $&upper_node_ma"
-echo "lower_node_ma = $&lower_node_ma"
 .endc
 .end

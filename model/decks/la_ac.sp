@@ -16,7 +16,8 @@ renv env inp 50
 xla inp fb outla repp repn rff1 rff2 vddh 0 ibla la
 vmeter outla out 0
 xdiv out fb 0 fbdiv
-xrs repp repp repn repn out visns 0 vddh 0 ibrs rsense
+xrs repp repp repn repn out visns ith vddh 0 ibrs rsense
+xstring ith 0 threshold_string
 cvisns visns 0 0.3p  ; window comparator input
 
 * switch nodes, driven hard by the stages

@@ -15,7 +15,8 @@ renv env inp 50
 xla inp fb outla repp repn rff1 rff2 vddh 0 ibla la
 vmeter outla out 0
 xdiv out fb 0 fbdiv
-xrs repp repp repn repn out visns 0 vddh 0 ibrs rsense
+xrs repp repp repn repn out visns ith vddh 0 ibrs rsense
+xstring ith 0 threshold_string
 cvisns visns 0 0.3p  ; window comparator input
 vrff1 rff1s 0 {vout}
 rrff1 rff1s rff1 1  ; on-resistance of a stage
