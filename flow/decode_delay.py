@@ -107,17 +107,36 @@ def table(corners):
     return "\n".join(lines)
 
 
+FIGURE_CORNERS = ("ss", "tt", "ff")
+
+
+def figures(corners):
+    """decode_CORNER_ns lines, the worst of both outputs and edges, for the flow bench."""
+    missing = [corner for corner in FIGURE_CORNERS if corner not in corners]
+    if missing:
+        raise ReportError(f"no corner {', '.join(missing)} in the report")
+    lines = []
+    for corner in FIGURE_CORNERS:
+        worst = max(corners[corner][1].values())
+        lines.append(f"decode_{corner}_ns = {worst:.4f}")
+    return "\n".join(lines)
+
+
 def main(argv):
-    if len(argv) != 2:
-        print("usage: decode_delay.py REPORT", file=sys.stderr)
+    arguments = argv[1:]
+    as_figures = arguments[:1] == ["--figures"]
+    if as_figures:
+        arguments = arguments[1:]
+    if len(arguments) != 1:
+        print("usage: decode_delay.py [--figures] REPORT", file=sys.stderr)
         return 2
     try:
-        with open(argv[1]) as handle:
+        with open(arguments[0]) as handle:
             corners = read_report(handle.read())
+        print(figures(corners) if as_figures else table(corners))
     except (OSError, ReportError) as error:
         print(f"decode_delay.py: {error}", file=sys.stderr)
         return 1
-    print(table(corners))
     return 0
 
 

@@ -13,7 +13,7 @@ if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG=flow/config.mk WORK_HOME=$work 
 fi
 
 # figures from the flow's own reports
-python3 - $work <<'PY'
+python3 - $work <<'PY' || exit 1
 import json, sys
 work = sys.argv[1]
 reports = f"{work}/reports/sky130hd/alloc/base"
@@ -31,3 +31,12 @@ for name in names:
 route = json.load(open(f"{logs}/5_2_route.json"))
 print(f"route_violations = {int(route['detailedroute__route__drc_errors'])}")
 PY
+
+# routed decode delay at the simulation corners, read by the rows against rtl/alloc_model.spice
+unset DECODE_LIBRARIES
+if ! RESULTS_DIR=$work/results/sky130hd/alloc/base sta -no_init -no_splash -exit flow/decode_delay.tcl \
+    > $work/decode_delay.rpt 2>&1; then
+  tail -20 $work/decode_delay.rpt >&2
+  exit 1
+fi
+python3 flow/decode_delay.py --figures $work/decode_delay.rpt

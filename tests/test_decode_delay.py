@@ -79,6 +79,58 @@ class Order(unittest.TestCase):
         self.assertEqual(list(decode_delay.read_report(join(corners[::-1]))), ["ss", "tt"])
 
 
+def later_start(path, shift):
+    """The path with the output of the cm input cell arriving shift ns later."""
+    lines = []
+    for line in path.split("\n"):
+        if "_cm/X " in line:
+            delay, time, rest = line.split(None, 2)
+            line = f"{float(delay) + shift:9.4f} {float(time) + shift:9.4f} {rest}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def with_ff(text):
+    """The case with its tt corner copied as ff, each decode 0.1 ns shorter."""
+    header, paths = split(text)[0]
+    ff_paths = [later_start(path.replace("Corner: tt", "Corner: ff"), 0.1) for path in paths]
+    ff_header = header.replace("corner tt", "corner ff").replace("tt_025C_1v80", "ff_100C_1v95")
+    return text + join([(ff_header, ff_paths)])
+
+
+class Figures(unittest.TestCase):
+    def test_worst_of_each_corner(self):
+        lines = decode_delay.figures(decode_delay.read_report(with_ff(read_case()))).split("\n")
+        self.assertEqual(lines, ["decode_ss_ns = 0.7069", "decode_tt_ns = 0.3288", "decode_ff_ns = 0.2288"])
+
+    def test_worst_in_either_order(self):
+        corners = split(with_ff(read_case()))
+        for order in ([0, 1, 2, 3], [3, 2, 1, 0], [2, 0, 3, 1]):
+            text = join([(header, [paths[index] for index in order]) for header, paths in corners])
+            self.assertIn("decode_tt_ns = 0.3288", decode_delay.figures(decode_delay.read_report(text)), order)
+
+    def test_missing_corner_fails(self):
+        with self.assertRaises(decode_delay.ReportError):
+            decode_delay.figures(decode_delay.read_report(read_case()))
+
+    def test_main_prints_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "decode.rpt")
+            with open(path, "w") as handle:
+                handle.write(with_ff(read_case()))
+            output = io.StringIO()
+            with contextlib.redirect_stdout(output):
+                self.assertEqual(decode_delay.main(["decode_delay.py", "--figures", path]), 0)
+            self.assertIn("decode_ss_ns = 0.7069", output.getvalue())
+
+    def test_main_fails_without_a_corner(self):
+        with tempfile.TemporaryDirectory() as folder, contextlib.redirect_stderr(io.StringIO()):
+            path = os.path.join(folder, "decode.rpt")
+            with open(path, "w") as handle:
+                handle.write(read_case())
+            self.assertEqual(decode_delay.main(["decode_delay.py", "--figures", path]), 1)
+
+
 class Faults(unittest.TestCase):
     def assertFails(self, text):
         with self.assertRaises(decode_delay.ReportError):
