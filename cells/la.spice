@@ -45,8 +45,8 @@ XMqn1 q2 q2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 ad=1.16 as=1.16 pd=8.
 * output stage and replicas
 XMpo OUT xp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=9.75 l=0.6 m=100 mult=100 ad=2.83 as=2.83 pd=20.08 ps=20.08 $ 3.6 V at 80 mA from 4.5 V, l = 0.6 um for a light gate and low body current
 XMno OUT xn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 m=100 mult=100 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.4 um2 fingers, a larger gate slows the loop
-XMpr REPP xp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=9.75 l=0.6 ad=2.83 as=2.83 pd=20.08 ps=20.08 $ 1/100 replica
-XMnr REPN xn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/100 replica
+XMpr REPP xp VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=9.75 l=0.6 m=4 mult=4 ad=2.83 as=2.83 pd=20.08 ps=20.08 $ 4/100 replica, four fingers for matching area
+XMnr REPN xn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4/100 replica, four fingers for matching area
 
 * cascoded miller compensation
 * The capacitors return to the cascode sources instead of the output gates, so the output pole

@@ -158,11 +158,19 @@ def ends(sizes, name, net, found):
 
 
 def replicated(sizes, main, replica, source, count, drain, gate, copy):
-    """count units of main on source with the replica's unit in the middle."""
-    left = segments(sizes, [(main, source, drain, gate, count // 2)])
-    right = segments(sizes, [(main, source, drain, gate, count - count // 2)])
-    middle = segments(sizes, [(replica, source, copy, gate)])
-    return join(left + middle + right)
+    """count units of main on source with the replica's units spread in common centroid, each at
+    the centre of an equal share of the array and mirrored about its middle."""
+    copies = (*sizes[replica], 1)[2]
+    before = [count * (2 * index + 1) // (2 * copies) for index in range(copies // 2)]
+    if copies % 2:
+        before.append(count // 2)
+    before += [count - place for place in reversed(before[:copies // 2])]
+    found, placed = [], 0
+    for place in before:
+        found += segments(sizes, [(main, source, drain, gate, place - placed)])
+        found += segments(sizes, [(replica, source, copy, gate, 1)])
+        placed = place
+    return join(found + segments(sizes, [(main, source, drain, gate, count - placed)]))
 
 
 def join(found):
@@ -634,7 +642,7 @@ def la():
         "Mqp2": (6, 1), "Mqs": (4, 2, 5), "Mqsc": (4, 1, 5), "Mqsp": (12, 2, 5), "Mqspc": (12, 1, 5),
         "Mqn2": (3, 1), "Mqn1": (4, 0.6),
         # output stage and replicas
-        "Mpo": (9.75, 0.6, 100), "Mno": (4, 0.6, 100), "Mpr": (9.75, 0.6), "Mnr": (4, 0.6),
+        "Mpo": (9.75, 0.6, 100), "Mno": (4, 0.6, 100), "Mpr": (9.75, 0.6, 4), "Mnr": (4, 0.6, 4),
         # compensation and feed-forward (width, length, m); res_high_po under 0.51 um fails Magic's P+ poly.1a
         "Ccp": (53, 53), "Rzp": (4, 0.51), "Ccn": (44.7, 44.7), "Rzn": (2, 0.51),
         "Cf1": (57.5, 57.5), "Rf1": (1, 440), "Cf2": (57.5, 57.5), "Rf2": (1, 440),
