@@ -3,14 +3,19 @@ pm: amplifier loop gain, 50 ohm and 200 pF load, and at 200 pF alone at four amp
 .include benches/bias_loads.spice
 
 Vdd VDDH 0 {vdd}
+Vddl VDDL 0 {vddl}
+
+* KLU halves the run time with the stages in, and gives the figures of the default solver
+.options klu
 
 * envelope at vout/2 behind the 50 ohm source
 Venv env 0 dc {vout/2} ac {eac}
 Rsa env inpa 50
 
-* Each switch node is a quiet source behind its 10 uH phase inductor. With lashare 0 the two
-* phases carry the load current; with lashare 1 both stages are off, so the switch nodes float
-* on the inductors (2 pF each) and follow VOUT, as they do with EN low.
+* The stages sit on the switch nodes with EN low. A switching stage has no small-signal operating
+* point, so where the phases carry the load's dc current (lashare 0) a quiet source behind 1 mohm
+* stands in for each one, at the level that drives that current through its inductor. Where the
+* phases idle (lashare 1) that source is cut off and the idle stages alone hold the switch nodes.
 
 * loaded copy
 * The reference output has no consumer in the top level and stays open, as there.
@@ -21,23 +26,27 @@ xdiva outa fba 0 fbdiv
 xrsa reppa reppa repna repna outa visnsa VDDH 0 ibra rsense
 Cvisa visnsa 0 0.3p $ window comparator input
 xloada outa 0 pa_load
+xbca 0 0 0 VDDL VDDL ca sky130_fd_sc_hd__buf_2
+xbena 0 0 0 VDDL VDDL ena sky130_fd_sc_hd__buf_2
+xst1a ca ena sw1a VDDH VDDL 0 stage
+xst2a ca ena sw2a VDDH VDDL 0 stage
 Vph1a ph1a 0 {vout*1.01}
 Rph1a ph1a sw1a {1m + lashare*1e12}
-xl1a sw1a outa phase_inductor
-Csw1a sw1a 0 2p
 Vph2a ph2a 0 {vout*1.01}
 Rph2a ph2a sw2a {1m + lashare*1e12}
+xl1a sw1a outa phase_inductor
 xl2a sw2a outa phase_inductor
-Csw2a sw2a 0 2p
+cw_sw1a sw1a 0 0.5p
+cw_sw2a sw2a 0 0.5p
 Vprba inna fba dc 0 ac {vac}
 Iprba 0 fba dc 0 ac {iac}
 Iz 0 outa dc 0 ac {zac}
 
 * copies at 200 pF alone
 * The phases of each copy are offset so that its amplifier sources about iamp through the 1 ohm
-* inductor resistance (a negative iamp sinks). With lashare 1 the phases float and every copy
+* inductor resistance (a negative iamp sinks). With lashare 1 the stages idle and every copy
 * carries only the divider current.
-.subckt noload ENV VDDH iamp=0
+.subckt noload ENV VDDH VDDL iamp=0
 xbias VDDH 0 iref ib ibr ibw ibm1 ibm2 ibp bias
 xloads ibw ibm1 ibm2 ibp 0 bias_loads
 Rs ENV inp 50
@@ -46,22 +55,26 @@ xdiv out fb 0 fbdiv
 xrs repp repp repn repn out visns VDDH 0 ibr rsense
 Cvis visns 0 0.3p $ window comparator input
 Cdec out 0 200p
+xbc 0 0 0 VDDL VDDL c sky130_fd_sc_hd__buf_2
+xben 0 0 0 VDDL VDDL en sky130_fd_sc_hd__buf_2
+xst1 c en sw1 VDDH VDDL 0 stage
+xst2 c en sw2 VDDH VDDL 0 stage
 Vph1 ph1 0 {vout - iamp/2}
 Rph1 ph1 sw1 {1m + lashare*1e12}
-xl1 sw1 out phase_inductor
-Csw1 sw1 0 2p
 Vph2 ph2 0 {vout - iamp/2}
 Rph2 ph2 sw2 {1m + lashare*1e12}
+xl1 sw1 out phase_inductor
 xl2 sw2 out phase_inductor
-Csw2 sw2 0 2p
+cw_sw1 sw1 0 0.5p
+cw_sw2 sw2 0 0.5p
 Vprb inn fb dc 0 ac {vac}
 Iprb 0 fb dc 0 ac {iac}
 .ends noload
 
-xb1 env VDDH noload iamp=-5m
-xb2 env VDDH noload iamp=0
-xb3 env VDDH noload iamp=5m
-xb4 env VDDH noload iamp=20m
+xb1 env VDDH VDDL noload iamp=-5m
+xb2 env VDDH VDDL noload iamp=0
+xb3 env VDDH VDDL noload iamp=5m
+xb4 env VDDH VDDL noload iamp=20m
 
 .param vac=1 iac=0 zac=0 eac=0
 .save v(fba) v(inna) v(outa) i(vprba)
