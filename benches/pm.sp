@@ -26,6 +26,8 @@ xdiva outa fba 0 fbdiv
 xrsa reppa reppa repna repna outa visnsa VDDH 0 ibra rsense
 Cvisa visnsa 0 0.3p $ window comparator input
 xloada outa 0 pa_load
+
+* phases, c and en held low by kit buffers on vddl
 xbca 0 0 0 VDDL VDDL ca sky130_fd_sc_hd__buf_2
 xbena 0 0 0 VDDL VDDL ena sky130_fd_sc_hd__buf_2
 xst1a ca ena sw1a VDDH VDDL 0 stage
@@ -38,6 +40,8 @@ xl1a sw1a outa phase_inductor
 xl2a sw2a outa phase_inductor
 cw_sw1a sw1a 0 0.5p
 cw_sw2a sw2a 0 0.5p
+
+* loop probes
 Vprba inna fba dc 0 ac {vac}
 Iprba 0 fba dc 0 ac {iac}
 Iz 0 outa dc 0 ac {zac}
@@ -55,6 +59,8 @@ xdiv out fb 0 fbdiv
 xrs repp repp repn repn out visns VDDH 0 ibr rsense
 Cvis visns 0 0.3p $ window comparator input
 Cdec out 0 200p
+
+* phases, c and en held low by kit buffers on vddl
 xbc 0 0 0 VDDL VDDL c sky130_fd_sc_hd__buf_2
 xben 0 0 0 VDDL VDDL en sky130_fd_sc_hd__buf_2
 xst1 c en sw1 VDDH VDDL 0 stage
@@ -67,6 +73,8 @@ xl1 sw1 out phase_inductor
 xl2 sw2 out phase_inductor
 cw_sw1 sw1 0 0.5p
 cw_sw2 sw2 0 0.5p
+
+* loop probes
 Vprb inn fb dc 0 ac {vac}
 Iprb 0 fb dc 0 ac {iac}
 .ends noload
