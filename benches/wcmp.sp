@@ -18,14 +18,15 @@ Rout vout_src out 2
 
 * replica stand-ins
 * Kit mirrors take the place of the amplifier replicas, so rsense sees high-impedance drains. The
-* pmos one carries the stimulus and the nmos one a standing current.
+* pmos one carries the stimulus and the nmos one a standing current. Each copies 1:4, as the four
+* replica fingers carry 4/100 of the amplifier current.
 xpin gp_in gp_in VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 xrpin gp_in stim 0 sky130_fd_pr__res_high_po w=1 l=60 $ about 20 kohm
-xprep repp_d gp_in VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=26 l=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
+xprep repp_d gp_in VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=26 l=1 m=4 mult=4 ad=7.54 as=7.54 pd=52.58 ps=52.58
 Vip repp_d repp 0
 xnin gn_in gn_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xrnin VDDH gn_in 0 sky130_fd_pr__res_high_po w=1 l=180 $ about 60 kohm, 70 uA
-xnrep repn_d gn_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnrep repn_d gn_in 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Vin repn repn_d 0
 
 * slow sweep through both thresholds and back, then triangles at the slopes of the loop
@@ -51,7 +52,7 @@ cvisns visns 0 40f
 .control
 run
 let half = v(vddl)[0]/2
-let inet = 100*(i(vip) - i(vin))
+let inet = 25*(i(vip) - i(vin))
 let t_up = 0
 let t_down = 0
 meas tran t_up when v(cm)=$&half rise=1 td=2u > /dev/null
@@ -61,7 +62,7 @@ if t_up < 2.1u or t_up > 12u or t_down < t_up or t_down > 22u
   quit
 end
 
-* thresholds as amplifier current, 100 x the net replica current
+* thresholds as amplifier current, 25 x the net replica current
 meas tran upper_ma find inet at=$&t_up > /dev/null
 meas tran lower_ma find inet at=$&t_down > /dev/null
 meas tran upper_v find v(visns) at=$&t_up > /dev/null
