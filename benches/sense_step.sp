@@ -33,11 +33,12 @@ ccmh cmh 0 50f
 cvisns visns 0 40f
 
 * load current through 200 ohm, amplifier current from -7.5 to +4.5 mA
-* A slow ramp up and down finds both thresholds, then 20 ns edges cross the window each way.
+* A slow ramp up and down finds both thresholds. Then 40 ns edges cross the window each way at
+* 0.3 mA/ns, the slope that the phase ramps give the amplifier current.
 .param rload=200 ilow=-7.5m ihigh=4.5m
 .param vlow={vout - rload*ilow} vhigh={vout - rload*ihigh}
-Vload load_src 0 pwl(0 {vlow} 1.5u {vlow} 2.5u {vhigh} 3.5u {vlow} 3.8u {vlow} 3.82u {vhigh}
-+ 4.1u {vhigh} 4.12u {vlow} 4.4u {vlow})
+Vload load_src 0 pwl(0 {vlow} 1.5u {vlow} 2.5u {vhigh} 3.5u {vlow} 3.8u {vlow} 3.84u {vhigh}
++ 4.1u {vhigh} 4.14u {vlow} 4.4u {vlow})
 Rload out load_src {rload}
 
 .save v(visns) v(cm) v(VDDL) i(vla)
