@@ -501,25 +501,25 @@ def rsense():
         "Mr0": (10, 8), "Mr0c": (40, 1), "Mr1": (10, 8), "Mr1c": (40, 1),
         "Mr2c": (4, 1), "Mr2": (16, 2), "Mr3": (16, 2, 25), "Mr3c": (100, 1),
         "Mr4": (10, 8), "Mr4c": (40, 1), "Mr5": (12, 2, 2), "Mr6": (12, 2, 2), "Mr7": (4, 2, 2),
-        "Mr8": (12, 2), "Mr9": (3, 4), "Mr10": (4, 2), "Mr11": (4, 4), "Mr12": (4, 2),
-        "Mr13": (1.5, 5), "Mr18": (4, 2), "Mr19": (2, 4), "Mr16": (4, 2), "Mr17": (1.5, 12),
+        "Mr8": (12, 2), "Mr9": (3, 4), "Mr10": (4, 2), "Mr11": (4, 4), "Mr12": (4, 2, 4),
+        "Mr13": (1.5, 5, 4), "Mr18": (4, 2), "Mr19": (2, 4), "Mr16": (4, 2), "Mr17": (1.5, 12),
         "Mr14": (12, 2, 2), "Mr15b": (9, 2), "Mr15": (9, 2), "Mr20": (9, 2), "Mr21": (4, 2, 2),
         # drain loop amplifiers, both sides alike
         "Mt_p": (12, 2), "Mpa": (20, 1), "Mpb": (20, 1), "Mt_n": (4, 2), "Mna": (10, 1), "Mnb": (10, 1),
         "Msta": (12, 2, 2), "Mstb": (12, 2, 2), "Mcpa": (12, 1, 2), "Mcpb": (12, 1, 2),
         "Mcna": (4, 1, 3), "Mcnb": (4, 1, 3), "Msa": (4, 2, 3), "Msb": (4, 2, 3),
         # replica sinks, sources and their copies
-        "M1": (170, 2.8), "M1c": (450, 1.5), "M2": (170, 2.8), "M2c": (450, 1.5), "Mgc": (4, 1),
-        "Mpd": (200, 4), "Mpdc": (200, 2), "Mpm": (200, 4), "Mpmc": (200, 2),
-        "Mib1": (16, 2, 2), "Mib1c": (4, 1, 2),
-        "M3": (40, 2), "M3c": (40, 1), "M4": (40, 2), "M4c": (40, 1), "Mgcn": (4, 1),
-        "Mnd": (20, 4), "Mndc": (40, 1), "Mnm": (20, 4), "Mnmc": (40, 1),
-        "Msd": (16, 2, 2), "Msdc": (4, 1, 2), "Msnd": (20, 8, 2), "Msn": (20, 8, 2), "Mcl": (200, 1),
+        "M1": (170, 2.8, 4), "M1c": (450, 1.5, 4), "M2": (170, 2.8), "M2c": (450, 1.5), "Mgc": (4, 1),
+        "Mpd": (100, 2), "Mpdc": (100, 1), "Mpm": (100, 2), "Mpmc": (100, 1),
+        "Mib1": (16, 2, 8), "Mib1c": (4, 1, 8),
+        "M3": (40, 2, 4), "M3c": (40, 1, 4), "M4": (40, 2), "M4c": (40, 1), "Mgcn": (4, 1),
+        "Mnd": (10, 2), "Mndc": (40, 1), "Mnm": (10, 2), "Mnmc": (40, 1),
+        "Msd": (16, 2, 8), "Msdc": (4, 1, 8), "Msnd": (20, 8, 8), "Msn": (20, 8, 8), "Mcl": (200, 1),
         # resistors (width, length, m) and capacitors
         "Rr0": (2, 153), "Rr1": (2, 153), "Rr2": (2, 153), "Rr3": (2, 153, 25), "Rr4": (0.5, 38),
-        "Rvr": (1, 50), "Rzp": (1, 12), "Rzn": (1, 24), "Rib1": (2, 153, 2), "Rsd": (2, 153, 2),
+        "Rvr": (1, 50), "Rzp": (1, 18), "Rzn": (1, 24), "Rib1": (2, 153, 8), "Rsd": (2, 153, 8),
         "Rsa": (2, 23.38), "Rsb": (2, 4.92),
-        "Cvr": (22, 22), "Cmp": (31.7, 31.7), "Cmn": (22.4, 22.4),
+        "Cvr": (22, 22), "Cmp": (44.7, 44.7), "Cmn": (22.4, 22.4),
     }
     floor = Floor("rsense", ["REPP", "REPPS", "REPN", "REPNS", "VOUT", "VISNS", "VDDH", "VSS", "IB"])
 
@@ -548,28 +548,34 @@ def rsense():
         ("Mcna", "ban", "oan", "vcn"), ("Mcnb", "bbn", "gn", "vcn"),
     ]) + centroid(sizes, [("Msa", "VSS", "bap", "oap"), ("Msb", "VSS", "bbp", "oap")])
         + centroid(sizes, [("Msa", "VSS", "ban", "oan"), ("Msb", "VSS", "bbn", "oan")]))]))
-    floor.add(mos_band("n", [("VSS", centroid(sizes, [("M1", "VSS", "a1", "gp"), ("M2", "VSS", "a2", "gp")])
+    floor.add(mos_band("n", [("VSS", centroid(sizes, [("M1", "VSS", "a1", "gp", 2), ("M2", "VSS", "a2", "gp"), ("M1", "VSS", "a1", "gp", 2)])
                                 + centroid(sizes, [("Mnd", "VSS", "f1", "nd"), ("Mnm", "VSS", "f2", "nd")])
                                 + centroid(sizes, [("Msnd", "VSS", "vsn", "vsn"), ("Msn", "VSS", "REPN", "vsn")]))]))
 
     # cascodes with body on source, each in an isolated p-well of one deep n-well
-    floor.add(tap_band("n", "VDDH", 20.0), gap=6.0)
-    floor.add(mos_band("n", [
-        ("a1", segments(sizes, [("M1c", "a1", "REPP", "vcr")])),
-        ("a2", segments(sizes, [("M2c", "a2", "pd", "vcr")])),
-    ], isolated=True))
-    floor.add(mos_band("n", [
-        ("x0", segments(sizes, [("Mr0c", "x0", "IB", "IB")])),
-        ("x1", segments(sizes, [("Mr1c", "x1", "vbo", "IB")])),
-        ("f1", segments(sizes, [("Mndc", "f1", "nd", "vcn")])),
-        ("f2", segments(sizes, [("Mnmc", "f2", "VISNS", "vcn")])),
-    ], isolated=True))
-    floor.add(mos_band("n", [
-        ("vcrm", segments(sizes, [("Mr15b", "vcrm", "vcrg", "vcrg")])),
-        ("nvr", segments(sizes, [("Mr15", "nvr", "vcrm", "vcrm")])),
-        ("vcr", segments(sizes, [("Mr20", "vcr", "VDDH", "vcrg")])),
-        ("gn", segments(sizes, [("Mgcn", "gn", "VDDH", "vcp")])),
-    ], isolated=True))
+    # The n-tap strip spans the widest isolated band. Magic's nwell.4 and hvi.5 checks lost the
+    # ring's tap about 140 um away from a 20 um strip and took the far n-well for an untapped LV well.
+    isolated = [
+        mos_band("n", [
+            ("a1", segments(sizes, [("M1c", "a1", "REPP", "vcr")])),
+            ("a2", segments(sizes, [("M2c", "a2", "pd", "vcr")])),
+        ], isolated=True),
+        mos_band("n", [
+            ("x0", segments(sizes, [("Mr0c", "x0", "IB", "IB")])),
+            ("x1", segments(sizes, [("Mr1c", "x1", "vbo", "IB")])),
+            ("f1", segments(sizes, [("Mndc", "f1", "nd", "vcn")])),
+            ("f2", segments(sizes, [("Mnmc", "f2", "VISNS", "vcn")])),
+        ], isolated=True),
+        mos_band("n", [
+            ("vcrm", segments(sizes, [("Mr15b", "vcrm", "vcrg", "vcrg")])),
+            ("nvr", segments(sizes, [("Mr15", "nvr", "vcrm", "vcrm")])),
+            ("vcr", segments(sizes, [("Mr20", "vcr", "VDDH", "vcrg")])),
+            ("gn", segments(sizes, [("Mgcn", "gn", "VDDH", "vcp")])),
+        ], isolated=True),
+    ]
+    floor.add(tap_band("n", "VDDH", max(20.0, max(band.width for band in isolated))), gap=6.0)
+    for band in isolated:
+        floor.add(band)
 
     # pmos on VDDH
     floor.add(mos_band("p", [("VDDH", segments(sizes, [
@@ -585,7 +591,7 @@ def rsense():
         ("Mcpa", "tap", "oap", "vcp"), ("Mcpb", "tbp", "gp", "vcp"),
         ("Mcpa", "tan", "oan", "vcp"), ("Mcpb", "tbn", "gn", "vcp"),
     ]))]))
-    floor.add(mos_band("p", [("VDDH", centroid(sizes, [("M3", "VDDH", "b3", "gn"), ("M4", "VDDH", "b4", "gn")])
+    floor.add(mos_band("p", [("VDDH", centroid(sizes, [("M3", "VDDH", "b3", "gn", 2), ("M4", "VDDH", "b4", "gn"), ("M3", "VDDH", "b3", "gn", 2)])
                                  + centroid(sizes, [("Mpd", "VDDH", "e1", "pd"), ("Mpm", "VDDH", "e2", "pd")]))]))
 
     # pmos with body on source, each in an n-well of its own
