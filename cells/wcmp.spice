@@ -27,7 +27,7 @@ xptc tref vcq ot ot sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.
 xpt ot tref spt VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 ad=18.56 as=18.56 pd=128.6 ps=128.6 $ 512 um2, degenerated so the ratio rests on the resistors
 xrpt VDDH spt VSS sky130_fd_pr__res_high_po w=2 l=153 $ 25 kohm
 xpto oo tref spo VDDH sky130_fd_pr__pfet_g5v0d10v5 w=64 l=8 m=2 mult=2 ad=18.56 as=18.56 pd=128.6 ps=128.6
-xrpo VDDH spo VSS sky130_fd_pr__res_high_po w=2 l=153 m=2 $ two units of xrpt, so width bias cancels
+xrpo VDDH spo VSS sky130_fd_pr__res_high_po w=2 l=153 m=2 mult=2 $ two units of xrpt, so width bias cancels
 xptoc upper vcq oo oo sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 m=2 mult=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xcpt VDDH tref sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 
