@@ -34,12 +34,9 @@ xcpt VDDH tref sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 * thresholds
 * R_S of rsense is two heads in 5 kohm, so the string is built of 2.5 kohm units of the same width
 * and keeps that ratio of heads to body over corners and temperature. Each node sits at
-* (25 IB + I/100) x R_S for its LA current I, with I_U = 0.5 mA and I_L = -3.5 mA at 12 uA of IB.
-xrw1 upper w1 VSS sky130_fd_pr__res_high_po w=2 l=14.15 $ 2.5 kohm unit, half of R_S
-xrw2 w1 w2 VSS sky130_fd_pr__res_high_po w=2 l=14.15
-xrw3 w2 w3 VSS sky130_fd_pr__res_high_po w=2 l=14.15
-xrw4 w3 lower VSS sky130_fd_pr__res_high_po w=2 l=3.894 $ 0.333 unit, window 3.333 units = 200 mV at 12 uA
-xrl1 lower l1 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+* (25 IB + I/100) x R_S for its LA current I, with I_U = -0.875 mA and I_L = -2.125 mA at 12 uA of IB.
+xrw1 upper lower VSS sky130_fd_pr__res_high_po w=2 l=14.792 $ 1.042 units, window 62.5 mV at 12 uA
+xrl1 lower l1 VSS sky130_fd_pr__res_high_po w=2 l=14.15 $ 2.5 kohm unit, half of R_S
 xrl2 l1 l2 VSS sky130_fd_pr__res_high_po w=2 l=14.15
 xrl3 l2 l3 VSS sky130_fd_pr__res_high_po w=2 l=14.15
 xrl4 l3 l4 VSS sky130_fd_pr__res_high_po w=2 l=14.15
@@ -60,7 +57,8 @@ xrl18 l17 l18 VSS sky130_fd_pr__res_high_po w=2 l=14.15
 xrl19 l18 l19 VSS sky130_fd_pr__res_high_po w=2 l=14.15
 xrl20 l19 l20 VSS sky130_fd_pr__res_high_po w=2 l=14.15
 xrl21 l20 l21 VSS sky130_fd_pr__res_high_po w=2 l=14.15
-xrl22 l21 VSS VSS sky130_fd_pr__res_high_po w=2 l=15.433 $ 1.083 units, lower 22.083 units = 1.325 V at 12 uA
+xrl22 l21 l22 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl23 l22 VSS VSS sky130_fd_pr__res_high_po w=2 l=17.677 $ 1.229 units, lower 23.229 units = 1.394 V at 12 uA
 xcupper upper VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback
 xclower lower VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback
 
