@@ -38,7 +38,7 @@ echo "ratio_error_pct = $&err"
 
 * the same ratio taken at the replica pins, before rsense
 let irep = i(vrepp) - i(vrepn)
-let laerr = 100*(100*irep/ila - 1)
+let laerr = 100*(25*irep/ila - 1)
 let ioffua = 1e6*ioff
 echo "replica_only_error_pct = $&laerr"
 echo "offset_ua = $&ioffua"

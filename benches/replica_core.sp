@@ -79,7 +79,7 @@ let err = 100*(100*(irsb - ioff)/op1.ila - 1)
 echo "ratio_error_pct = $&err"
 
 * the same ratio taken at the replica pins, before rsense
-let laerr = 100*(100*op1.irep/op1.ila - 1)
+let laerr = 100*(25*op1.irep/op1.ila - 1)
 let ioffua = 1e6*ioff
 echo "replica_only_error_pct = $&laerr"
 echo "offset_ua = $&ioffua"

@@ -1,35 +1,23 @@
-.subckt wcmp VISNS CM CMH UPPER VDDH VDDL VSS IB
+.subckt wcmp VISNS CM CMH ITH VDDH VDDL VSS IB
 
-* bias
-* IB lands on a degenerated diode as in rsense, and every copy of it is made the same way,
-* so the threshold current follows IB exactly as the offset current of VISNS does.
-xnibc IB IB xib xib sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, sets the drain of xnib as xntc sets xnt
-xnib xib IB sib VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ strong inversion, 500 um2 for the threshold ratio
+* bias, degenerated as in rsense
+xnibc IB IB xib xib sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide cascode, sets the drain of xnib as xnpbc sets xnpb
+xnib xib IB sib VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ strong inversion, 500 um2 for the tail ratio
 xrib sib VSS VSS sky130_fd_pr__res_high_po w=2 l=153 $ 25 kohm, 0.3 V at 12 uA
 xnpbc pbias IB xpb xpb sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xnpb xpb IB spb VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
 xrpb spb VSS VSS sky130_fd_pr__res_high_po w=2 l=153
 xppb pbias pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 uA unit of the comparator sources
-xncqc vcq IB xcq xcq sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xncq xcq IB scq VSS sky130_fd_pr__nfet_g5v0d10v5 w=25 l=20 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrcq scq VSS VSS sky130_fd_pr__res_high_po w=2 l=153
-xpcq vcq vcq VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode gate near VDDH - 2.6 V
 xcpb VDDH pbias sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-xccq VDDH vcq sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-
-* threshold current, 2 x IB
-* ITH of rsense, two units of its offset array, enters the string at its top, so the port is the
-* upper threshold node itself.
 
 * thresholds
+* ITH, two units of the offset array of rsense, enters the string at its top, so the port is the
+* upper threshold node itself, and both thresholds follow the offset of VISNS.
 * R_S of rsense is two heads in 5 kohm, so the string is built of 2.5 kohm units of the same width
 * and keeps that ratio of heads to body over corners and temperature. Each node sits at
-* (25 IB + I/100) x R_S for its LA current I, with I_U = 0.5 mA and I_L = -3.5 mA at 12 uA of IB.
-xrw1 upper w1 VSS sky130_fd_pr__res_high_po w=2 l=14.15 $ 2.5 kohm unit, half of R_S
-xrw2 w1 w2 VSS sky130_fd_pr__res_high_po w=2 l=14.15
-xrw3 w2 w3 VSS sky130_fd_pr__res_high_po w=2 l=14.15
-xrw4 w3 lower VSS sky130_fd_pr__res_high_po w=2 l=3.894 $ 0.333 unit, window 3.333 units = 200 mV at 12 uA
-xrl1 lower l1 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+* (25 IB + I/100) x R_S for its LA current I, with I_U = -0.875 mA and I_L = -2.125 mA at 12 uA of IB.
+xrw1 ITH lower VSS sky130_fd_pr__res_high_po w=2 l=14.792 $ 1.042 units, window 62.5 mV at 12 uA
+xrl1 lower l1 VSS sky130_fd_pr__res_high_po w=2 l=14.15 $ 2.5 kohm unit, half of R_S
 xrl2 l1 l2 VSS sky130_fd_pr__res_high_po w=2 l=14.15
 xrl3 l2 l3 VSS sky130_fd_pr__res_high_po w=2 l=14.15
 xrl4 l3 l4 VSS sky130_fd_pr__res_high_po w=2 l=14.15
@@ -50,14 +38,15 @@ xrl18 l17 l18 VSS sky130_fd_pr__res_high_po w=2 l=14.15
 xrl19 l18 l19 VSS sky130_fd_pr__res_high_po w=2 l=14.15
 xrl20 l19 l20 VSS sky130_fd_pr__res_high_po w=2 l=14.15
 xrl21 l20 l21 VSS sky130_fd_pr__res_high_po w=2 l=14.15
-xrl22 l21 VSS VSS sky130_fd_pr__res_high_po w=2 l=15.433 $ 1.083 units, lower 22.083 units = 1.325 V at 12 uA
-xcupper upper VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback
+xrl22 l21 l22 VSS sky130_fd_pr__res_high_po w=2 l=14.15
+xrl23 l22 VSS VSS sky130_fd_pr__res_high_po w=2 l=17.677 $ 1.229 units, lower 23.229 units = 1.394 V at 12 uA
+xcupper ITH VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback
 xclower lower VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback
 
 * upper comparator
 xput tailu pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 72 uA tail
 xpu1 d1u VISNS tailu tailu sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short for speed, 5 mV sigma
-xpu2 d2u upper tailu tailu sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpu2 d2u ITH tailu tailu sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xnu1 d1u d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode loads keep the swing small
 xnu2 d2u d2u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnu5 d1u d2u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cross pair at 3/4 of the diodes, gain without hysteresis
@@ -102,10 +91,9 @@ xncmh CMH latch_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58
 xpcm CM latch_n VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ down shift, wide for 1.62 V of drive
 xncm CM latch_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-cw_upper upper VSS 0.04p $ wire load estimate
+cw_ith ITH VSS 0.04p $ wire load estimate
 cw_lower lower VSS 0.04p $ wire load estimate
 cw_pbias pbias VSS 0.03p $ wire load estimate
-cw_vcq vcq VSS 0.02p $ wire load estimate
 cw_set set VSS 0.02p $ wire load estimate
 cw_reset reset VSS 0.02p $ wire load estimate
 cw_latch_n latch_n VSS 0.02p $ wire load estimate
