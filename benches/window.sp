@@ -24,9 +24,9 @@ xl2 rff2 out phase_inductor
 Csw2 rff2 0 2p
 
 * amplifier output current, up through both thresholds and back at 0.5 mA/us
-* The sense path takes 19 to 23 ns from the amplifier current to CM at tt, so each edge reads about
-* 0.01 mA beyond its threshold, upward at the upper one and downward at the lower one.
-Isrc out 0 pwl(0 -6m 1u -6m 18u 2.5m 35u -6m)
+* The sense path takes 6 to 8 ns from the amplifier current to CM (sense_step), so each edge reads
+* under 0.005 mA beyond its threshold, upward at the upper one and downward at the lower one.
+Isrc out 0 pwl(0 -4m 1u -4m 11u 1m 21u -4m)
 
 * next stages: allocator input buffer on CM, pcmp select gates on CMH, and the top-level wires
 xbuf cm 0 0 VDDL VDDL cm_buf sky130_fd_sc_hd__buf_2
@@ -37,7 +37,7 @@ cvisns visns 0 40f
 cith ith 0 40f
 
 .save i(vmeas) v(cm) v(VDDL)
-.tran 10n 35u 0 20n
+.tran 10n 21u 0 20n
 
 * Each threshold is the amplifier current at the CM edge that it sets, so the comparators' own
 * offsets and the bias, offset and threshold currents, R_S, the string, the replicas and the
@@ -49,7 +49,7 @@ let t_up = 0
 let t_down = 0
 meas tran t_up when v(cm)=$&half rise=1 > /dev/null
 meas tran t_down when v(cm)=$&half fall=1 > /dev/null
-if t_up < 1u or t_up > 18u or t_down < 18u
+if t_up < 1u or t_up > 11u or t_down < 11u
   echo "window: CM did not switch once each way on the ramps"
   quit
 end

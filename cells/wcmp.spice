@@ -44,14 +44,14 @@ xcupper ITH VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback
 xclower lower VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF against kickback
 
 * upper comparator
-xput tailu pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 72 uA tail
-xpu1 d1u VISNS tailu tailu sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ short for speed, 5 mV sigma
-xpu2 d2u ITH tailu tailu sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnu1 d1u d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode loads keep the swing small
-xnu2 d2u d2u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnu5 d1u d2u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cross pair at 3/4 of the diodes, gain without hysteresis
-xnu6 d2u d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnu3 mu d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2x output mirror
+xput tailu pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 288 uA tail
+xpu1 d1u VISNS tailu tailu sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ four units, short for speed, 2.7 mV sigma a side
+xpu2 d2u ITH tailu tailu sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnu1 d1u d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode loads keep the swing small, four units as the pair
+xnu2 d2u d2u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnu5 d1u d2u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cross pair at 3/4 of the diodes, gain without hysteresis
+xnu6 d2u d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnu3 mu d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of the four diode units
 xpu3 mu mu VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpu4 set_n mu VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xnu4 set_n d2u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -61,13 +61,13 @@ xpu5 set set_n VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 
 xnu7 set d1u VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of xnu3
 
 * lower comparator
-xplt taill pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=6 mult=6 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 72 uA tail
-xpl1 d1l lower taill taill sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the upper comparator
-xpl2 d2l VISNS taill taill sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnl1 d1l d1l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnl2 d2l d2l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnl5 d1l d2l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xnl6 d2l d1l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xplt taill pbias VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=24 mult=24 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 288 uA tail
+xpl1 d1l lower taill taill sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ same as the upper comparator
+xpl2 d2l VISNS taill taill sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xnl1 d1l d1l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnl2 d2l d2l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xnl5 d1l d2l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnl6 d2l d1l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 m=4 mult=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnl3 ml d1l VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpl3 ml ml VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpl4 reset_n ml VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -41,6 +41,23 @@ Slow comparator (wcmp bench, tt)
    the recovery. A diode-loaded pair with cross-coupled loads at 3/4 size, a 2x mirror output and
    a 72 uA tail brought the delay under 2 ns.
 
+Window moved apart from the offset (window bench, tt, 10 samples)
+   The offset of VISNS (25 x IB_RS) and the threshold current (2 x IB_WC) came from separate
+   copies in the bias cell and separate reference mirrors, so under mismatch the upper threshold
+   read -1.86 to +2.73 mA and the lower -5.97 to -0.77 mA of amplifier current (mean +- 3 sigma)
+   against a window of 3.7 mA. The threshold current is now ITH, two more units of the offset
+   array of rsense on the same gate line, and wcmp's own threshold source is gone. The same run
+   then read -0.20 to +0.78 mA and -4.26 to -2.61 mA, the rest being the comparators' own offset.
+
+Window too wide for the faster loop (track bench, extracted core)
+   With the sense delay cut to 6 to 8 ns the 4 mA window gave 8.0 MHz at tt, and a 2 mA window
+   8.0 MHz at ss. The window is 1.25 mA (62.5 mV at 12 uA of IB), centred at -1.5 mA as before.
+
+Window over the corners (window bench, ss and ff)
+   Both thresholds are IB times resistor ratios in amplifier current, and IB runs from 9.6 uA at
+   ss to 16.0 uA at ff, so the window's width and position scale by 1.6 between the corners.
+   Not fixed, because it needs a reference current that holds over the corners.
+
 mdcr
 ----
 
@@ -250,6 +267,43 @@ Second unity crossing at 200 pF alone (pm bench, ss and ss_high)
    with 73.3 degrees at ss.
 
 
+Cascode gate capacitor and the unfinished full-circuit runs (quiescent bench, tt)
+   A 2 pF MIM from vcq to VDDH, with only 6 uA pulling vcq down, dragged vcq up with the 1 us
+   VDDH ramp (3.66 V at 1.0 us against 2.9 V). That squeezed Mr2 and Mr3 through their cascodes,
+   the offset rose from 300 to 470 uA, VISNS read about +17 mA of sourcing, and CM held a phase
+   on. The amplifier then sank more than the NMOS sense path carries (M3 leaves saturation near
+   18 mA), REPN fell to 0.16 V, the loop latched with the amplifier at -55 mA and the run never
+   ended. The vcq diode now runs four units (24 uA) and the Mpdc and Mpmc cascodes are 100/1 um,
+   with no MIM, so vcq moves about 40 mV a step instead of 0.6 V.
+
+Standing current split by the 4:1 mirrors (wcmp bench, tt and ss)
+   With four replica fingers and 4:1 first mirrors the 24 uA standing in REPP and REPN split 4:1
+   too, so each copy and sense mirror carried only the replica current and 6 uA. The replica
+   current reached CM 46.5 ns late at tt and the falling edge was lost. Eight standing units
+   (96 uA) leave 24 uA in each copy again.
+
+Sense mirrors at twice the area (sense_step bench, tt)
+   CM followed the amplifier current in 19.8 / 18.6 ns with Mpd/Mpm and Mnd/Mnm at twice their
+   area, 14.5 / 12.8 ns at the old area and 10.5 / 9.0 ns at a quarter, because the mirror pole
+   scales with the gate area in weak inversion. The mirrors are at a quarter of the old area with
+   the same W/L, which doubles their share of the replica spread.
+
+Faster drain-loop amplifiers (replica_pm bench)
+   Four times the current in the drain-loop amplifiers left the NMOS loop with no margin (150 MHz
+   crossover) and the PMOS loop with 10 degrees at 5 mA. Twice the current in the PMOS loop with
+   Cmp at 4 pF held 55 degrees at tt and 80 mA, but 41 degrees at ss and ff at 5 mA and 2.05 V.
+   The amplifiers keep their current, and Cmp (4 pF) and Rzp (6 kohm) are set for the 4:1 gate.
+
+Deep n-well tap of the wider isolated band (core DRC)
+   The wider M1c band made Magic lose the deep n-well ring's tap about 140 um from the 20 um tap
+   strip (781 hvi.5 and 4 nwell.4 errors). The n-tap strip now spans the widest isolated band.
+
+Feed-forward weight with four replica fingers (la_ripple bench, extracted core)
+   The replica fingers add about 3% of gate to xp and xn, and the ripple left at the output rose
+   by 0.3 to 3.7 points (17.6 / 19.7 / 19.9% at 5 / 10 / 15 MHz at tt). Cf1 and Cf2 3% larger moved
+   it by under 0.1 point, because Rf sets the weight in that band; Rf 3% shorter improved 10 and
+   15 MHz and worsened 5 MHz. Left as is, with the tracking rows met.
+
 stage
 -----
 
@@ -348,10 +402,15 @@ Extracted fingers slowed every run (pm bench, ff)
 
 Device probes on an extracted cell (replica bench)
    The replica bench read R_S and the offset branch through device probes, which do not exist
-   once Magic renumbers and splits devices. benches/replica_core.sp reads them through
-   resistor copies driven by controlled sources. Under mismatch sampling the copies and R_S
-   itself draw their own spread, levered by the offset against the net current, so the
-   mismatch record comes from make mismatch on the schematic.
+   once Magic renumbers and splits devices. Resistor copies driven by controlled sources took
+   their place, but under mismatch each copy draws its own sample, and the whole run read -39.6
+   to +39.5% where the device probes read -11.9 to +16.3%. benches/replica_core.sp now injects
+   10 uA in turn into rsb, VISNS and sp3 of the cell itself. Each injection obeys
+   a dV(rsb) + r dV(sp3) + g dV(VISNS) = 10 uA, with a = 1/Rsb and r = 1/Rr3 of the sample and g
+   the output conductance on VISNS, so three operating points give the sample's own Rsb and Rr3.
+   With two injections (rsb and sp3) the offset read 0.16 to 0.26 uA high and the ratio 0.25 to
+   0.44% off the probes, because part of the extra Mr3 current leaves through that conductance.
+   signoff/probes.toml holds the reading to the probes on the schematic within 0.05%.
 
 Tap contacts, rpm spacing and via enclosure (core DRC)
    Contacts in short tap strips lacked the 0.12 um licon.7 enclosure at the strip ends, rpm
@@ -362,6 +421,13 @@ Tap contacts, rpm spacing and via enclosure (core DRC)
 
 Benches
 -------
+
+pm bench with the power stages (pm bench, tt)
+   A `.if` on lashare to choose between stage cells and phase sources made signoff refuse the
+   bench, which found the parameter in no expression, and a copied parameter failed at parse time
+   in every run. The stages now sit on the switch nodes in every run and the phase sources are cut
+   off by their series resistance when lashare is 1. The stages doubled the run time at tt (165 s
+   against 80 s), and `.options klu` brought it back to 86 to 90 s with the same figures.
 
 Triangle source
    An ngspice pulse source with zero pulse width gave a sawtooth in the mdcr bench. The triangle
