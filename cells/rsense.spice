@@ -92,7 +92,7 @@ XM2 a2 gp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=170 l=2.8 ad=49.3 as=49.3 pd=34
 XM2c pd vcr a2 a2 sky130_fd_pr__nfet_g5v0d10v5 w=450 l=1.5 ad=130.5 as=130.5 pd=900.58 ps=900.58
 XMgc VSS vcn gp gp sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds gp below about 2.2 V
 XCmp gp zp sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF against the 2,400 um2 of M1 and M2, holds the 80 mA crossover below the pole of M1 in triode
-XRzp zp REPP VSS sky130_fd_pr__res_high_po w=1 l=18 $ 6 kohm, a larger value lifts the gain above the zero at low current, ss
+XRzp zp REPP VSS sky130_fd_pr__res_high_po w=1 l=9 $ 3 kohm, the gain above the zero stays under unity at ss, 5.5 V, -30 C
 XMpd e1 pd VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58 $ W/L 50, 0.8 mA within 0.9 V, 200 um2 keeps the pole of pd near 1 ns at the window current
 XMpdc pd vcq e1 e1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58 $ W/L of Mpd, short so e1 and vcq carry little gate
 XMpm e2 pd VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=100 l=2 ad=29 as=29 pd=200.58 ps=200.58
@@ -113,8 +113,8 @@ XM3c REPN vcp b3 b3 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 m=4 mult=4 ad=11.6 as=
 XM4 b4 gn VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM4c nd vcp b4 b4 sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMgcn VDDH vcp gn gn sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds gn above about VDDH - 2.4 V
-XCmn gn zn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF
-XRzn zn REPN VSS sky130_fd_pr__res_high_po w=1 l=24 $ 8 kohm, the gain above the zero sits near unity and rises with IB at ss, 5.5 V
+XCmn gn zn sky130_fd_pr__cap_mim_m3_1 w=31.7 l=31.7 $ 2 pF against the four M3 units
+XRzn zn REPN VSS sky130_fd_pr__res_high_po w=1 l=12 $ 4 kohm, the gain above the zero sits under unity and rises with IB at ss, 5.5 V
 XMnd f1 nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ W/L 5, 20 um2 keeps the pole of nd near 1 ns
 XMndc nd vcn f1 f1 sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMnm f2 nd VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

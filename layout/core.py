@@ -527,9 +527,9 @@ def rsense():
         # resistors (width, length, m) and capacitors
         "Rr0": (2, 153), "Rr1": (2, 153), "Rr2": (2, 153), "Rr3": (2, 153, 25), "Rth": (2, 153, 2),
         "Rr4": (0.5, 38),
-        "Rvr": (1, 50), "Rzp": (1, 18), "Rzn": (1, 24), "Rib1": (2, 153, 8), "Rsd": (2, 153, 8),
+        "Rvr": (1, 50), "Rzp": (1, 9), "Rzn": (1, 12), "Rib1": (2, 153, 8), "Rsd": (2, 153, 8),
         "Rsa": (2, 23.38), "Rsb": (2, 4.92),
-        "Cvr": (22, 22), "Cmp": (44.7, 44.7), "Cmn": (22.4, 22.4),
+        "Cvr": (22, 22), "Cmp": (44.7, 44.7), "Cmn": (31.7, 31.7),
     }
     floor = Floor("rsense", ["REPP", "REPPS", "REPN", "REPNS", "VOUT", "VISNS", "ITH", "VDDH", "VSS", "IB"])
 
