@@ -6,7 +6,8 @@ power-management chip. It drives the rail from 0.5 to 3.6 V at twice the envelop
 class-AB linear amplifier (la) holds VOUT = 2 x VENV and supplies the fast current. Two
 hysteretic switching phases, allocated so that both may conduct at once, carry the bulk of the
 load current through off-chip 10 uH inductors. The amplifier's net output current is sensed by
-1/100 replicas of its output devices, and a window comparator turns it into the hysteretic
+replicas of four fingers in its output arrays (4/100), whose currents rsense copies 4:1 so that
+1/100 of it reaches the sense resistor, and a window comparator turns it into the hysteretic
 signal CM. A SystemVerilog allocator distributes CM to the phases as C1 and C2. haytrack runs
 from VDDH of 4.5 to 5.5 V and VDDL of 1.62 to 1.98 V over -30 to 85 C on SKY130 g5v0d10v5
 devices.
@@ -112,21 +113,24 @@ Directions are given as in, out, inout or supply, in the order of each cell's .s
      - VDDH (supply), VSS (supply), IREF (out), IB_LA (out), IB_RS (out), IB_WC (out),
        IB_MD1 (out), IB_MD2 (out), IB_PC (out)
    * - la
-     - class-AB two-stage linear amplifier with cascoded Miller compensation, 1/100 replicas of
-       its output devices and a ripple feed-forward from the switch nodes
+     - class-AB two-stage linear amplifier with cascoded Miller compensation, replicas of four
+       fingers (4/100) in each output array and a ripple feed-forward from the switch nodes
      - INP (in), INN (in), OUT (out), REPP (out), REPN (out), RFF1 (in), RFF2 (in),
        VDDH (supply), VSS (supply), IB (in)
    * - fbdiv
      - resistive divider by two with pole cancellation, FB = OUT / 2
      - OUT (in), FB (out), VSS (supply)
    * - rsense
-     - replica sensor that holds the replica drains at VOUT and turns the net replica current
-       into VISNS across R_S
-     - REPP (inout), REPPS (in), REPN (inout), REPNS (in), VOUT (in), VISNS (out),
+     - replica sensor that holds the replica drains at VOUT, copies the replica currents 4:1 and
+       turns their net into VISNS across R_S, and sources the window's threshold current ITH
+       from its offset array
+     - REPP (inout), REPPS (in), REPN (inout), REPNS (in), VOUT (in), VISNS (out), ITH (out),
        VDDH (supply), VSS (supply), IB (in)
    * - wcmp
-     - window comparator that forms CM (VDDL) and CMH (VDDH) from VISNS
-     - VISNS (in), CM (out), CMH (out), VDDH (supply), VDDL (supply), VSS (supply), IB (in)
+     - window comparator that forms CM (VDDL) and CMH (VDDH) from VISNS, with its thresholds on a
+       string that ITH feeds
+     - VISNS (in), CM (out), CMH (out), ITH (in), VDDH (supply), VDDL (supply), VSS (supply),
+       IB (in)
    * - mdcr
      - modified-DCR sensor of one phase current
      - SW (in), VOUT (in), ISNS (out), VDDH (supply), VSS (supply), IB (in)
@@ -206,6 +210,12 @@ The load is 50 ohm in parallel with 200 pF. Each phase inductor is 10 uH with a 
 and 12.98 kohm across it (Q = 20 at 10 MHz). VENV is driven through 50 ohm. The full-circuit
 benches ramp both supplies in 1 us, raise EN at 1 us and measure from 3 to 5 us. Offset and gain
 figures are untrimmed.
+
+The pm bench places both power stages on the switch nodes with EN low. With lashare 0, where the
+phases carry the load's DC current, a quiet source at 1.01 VOUT behind 1 mohm stands in for each
+phase, because a switching stage has no small-signal operating point. This is a stated
+exception to the rule that no ideal source stands between the blocks. With lashare 1 the idle
+stages alone hold the switch nodes.
 
 Parameters
 ----------
@@ -748,10 +758,15 @@ la, rsense, fbdiv and bias as layout/core.py draws them (layout/plot.py).
 Known limitations
 -----------------
 
-The aggregate switching frequency is 6.0 to 7.0 MHz in the track run, 6.5 MHz in the quiescent
-run and 8.5 to 9.5 MHz at 3.2 V in the overlap run, below the specification's "near 10 MHz" in
-the first two. The delay of the hysteretic loop sets it. The replica current reaches CM 12.5 to
-26.6 ns late (wcmp bench), against the 10 ns planned for the whole loop.
+The window's position and width scale with IB over the corners, because both thresholds are IB
+times resistor ratios in amplifier current. The window bench reads the thresholds at -0.68 and
+-1.66 mA at ss, -0.80 and -1.94 mA at tt and -1.23 and -2.78 mA at ff, so the aggregate
+switching frequency runs from 9.0 MHz at ss to 11.0 MHz at ff in the track run. A reference
+current that holds over the corners would centre it.
+
+With REPP at 0.5 V, the cascode M1c of the PMOS replica sink leaves saturation at ff and 85 C
+at 5 mA (Vds 58 mV against a Vdsat of 114 mV), so M1 and its copy M2 see drains 43 mV apart.
+replica_error still reads +2.7% there and +3.8% at 80 mA.
 
 The replica ratio holds only while the amplifier sources current. The replica_sweep bench at tt
 (extracted core) reads -2.58 to +1.51% while the amplifier sources 5 to 100 mA, but -8 to -13% at
@@ -766,15 +781,10 @@ Zero-current turn-off of the low side is not implemented, because the mdcr senso
 placement of the window assume that both phases conduct continuously. Efficiency still meets
 its row at every corner.
 
-The replica_mismatch row is out of reach under the 100:1 ratio after six recorded attempts,
-and stands on signoff/pending. On the schematic with device probes (benches/schematic.toml) the
-ratio error reads -12.5 to +16.3% (mean +- 3 sigma of 10 samples at tt) at 5 mA and 0.5 V, while
-every 80 mA sample stays within -2.1 to +2.6%. `make mismatch` (30 samples at ss) reads -11.4 to
-+15.3%. The best attempt read -7.5 to +7.6% with a larger output PMOS, which was given up for
-the loop's margin at no resistive load. At 5 mA each replica carries 50 uA of net current plus
-the class-AB standing current, and the PMOS replica of 5.85 um2 spreads 3.4% (1 sigma) of the
-net current on its own. Holding 5% at 3 sigma needs each replica term near 1%, about ten times
-the gate area of the replica and so of the output device, which the amplifier's phase margin
-does not allow. The row itself reads the extracted core through resistor copies, which cannot
-follow a mismatch sample, so its figure there (-39.6 to +39.5% in the whole run) overstates the
-spread.
+The replica_mismatch row is out of reach under the 100:1 sensor after seven recorded attempts,
+and stands on signoff/pending with its analysis. The last attempt made each replica four fingers
+of its output array, with 4:1 first mirrors in rsense, and reads -8.3 to +8.6% (mean +- 3
+sigma of 10 samples at tt, 5 mA and 0.5 V) on the extracted core, against -15.2 to +18.1%
+before, while every 80 mA point stays within -3.0 to +1.9%. Half of the variance now comes from
+the sense mirrors of rsense, which were made small so that the loop reaches its switching
+frequency.

@@ -258,3 +258,181 @@ the pm bench and a copy of it that sets the amplifier's DC current, on the schem
        still follows the transistors within 15.4 / 26.5 / 9.4% (model_agreement). All on the
        extracted core.
      - faults check of the sign-off run (model_ofdm at every corner).
+
+The sensing chain was then read again on the landed revision: a clean clone's whole sign-off
+run, the netlists of la and rsense, the track waveforms and a 10-sample mismatch run at tt. The
+cases below came from that reading. Figures after a fix come from `signoff sim` runs of the
+revision that carries it, with la, fbdiv, rsense and bias extracted and the other blocks on the
+schematic, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - 25
+     - replica_mismatch on the extracted core read -39.6 to +39.5% through resistor copies of
+       Rsb and Rr3, each of which drew its own mismatch sample, where device probes on the
+       schematic read -11.9 to +16.3% in the same seeds (5 mA, 0.5 V, tt).
+     - serious
+     - benches/replica_core.sp injects 10 uA in turn into rsb, VISNS and sp3 of the cell itself
+       and solves for the sample's own Rsb and Rr3. signoff/probes.toml runs that reading and the
+       device probes in the same samples on the schematic.
+     - probes.toml, replica_reading: within 0.02% of the probes over 40 samples (limit 0.05%).
+   * - 26
+     - The out-of-reach analysis on signoff/pending said that 5% needs ten times the output
+       device. The replica's own gate area sets its term, and it can grow without the output
+       device. At 5 mA the two replicas made about 85% of the variance (3.25 and 1.61% of 3.9%
+       at 1 sigma).
+     - serious
+     - Attempt 7: four replica fingers each side in common centroid in the output arrays, 4:1
+       first mirrors in rsense, so the current into R_S stays 1/100 (reviewed, rows 30 to 35).
+     - replica bench, extracted core, 10 samples at tt: -8.3 to +8.6% at 5 mA and 0.5 V, -9.5
+       to +6.9% at 3.6 V, against -15.2 to +18.1% before. Not met, pending with the analysis.
+   * - 27
+     - The window's position spread with nothing to report it. The offset (25 x IB_RS) and the
+       thresholds (2 x IB_WC) came from separate bias copies, and the upper threshold read -1.86
+       to +2.73 mA and the lower -5.97 to -0.77 mA (mean +- 3 sigma) against a 3.7 mA window.
+     - serious
+     - ITH, two more units of the offset array of rsense, is the threshold current of wcmp
+       (reviewed, rows 30 to 35). The window bench reads each threshold at its CM edge.
+     - window bench, 10 samples at tt, with the 1.25 mA window of row 28: upper -1.68 to
+       -0.05 mA, lower -2.81 to -1.31 mA, width 0.57 mA at mean - 3 sigma (rows window_upper,
+       window_lower, window_width).
+   * - 28
+     - The loop delay halved the switching frequency. With about 17 ns from the amplifier's net
+       current to the switch nodes the overshoot was twice the window, and the track run read
+       6.0 to 7.0 MHz against the 8 to 12 MHz of switching_frequency. The sense_step bench read
+       25.9 ns from the amplifier current to CM at tt, on the schematic.
+     - serious
+     - vcq diode at 24 uA with 100/1 um cascodes, so the line no longer swings 0.6 V a cycle;
+       sense mirrors at a quarter of their area with the same W/L; eight standing units into REPP
+       and out of REPN; Cmp 4 pF and Rzp 6 kohm; window 1.25 mA about -1.5 mA.
+     - sense_step, amplifier current to CM: 10.0 / 9.4 ns at tt (extracted core; 7.2 / 6.7 ns on
+       the schematic). track, fsw_mhz: 10.0, 9.0 and 11.0 MHz at tt, ss and ff.
+   * - 29
+     - M1c has little headroom with REPP at 0.5 V: at ff, 85 C and 5 mA it is in triode (Vds
+       58 mV against Vdsat 114 mV, gds 1.27 mS a unit against 0.75 uS for M2c, a1 - a2 =
+       -43 mV). At tt it holds 143 mV against 77 mV, at ss 198 mV against 61 mV, at 80 mA and ff
+       231 mV against 222 mV.
+     - moderate
+     - Not fixed. Raising vcr would cut M1c's Vds further, because a1 = vcr - Vgs(M1c). vcr
+       grows with IB at ff (1.229 V against 1.190 V at tt), so a smaller Rvr would lower it
+       there.
+     - replica bench at ff: replica_error +2.7% at 5 mA and +3.8% at 80 mA, 0.5 V, inside 5%.
+
+Two changes to the sensing chain's structure were reviewed before they were built by a reader
+who had no part in them, who worked cases with short schematic runs on a scratch copy. Change A
+makes each replica four fingers of its output array with 4:1 first mirrors in rsense. Change B
+takes the window's threshold current from the offset array of rsense.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - 30
+     - Change A split the 24 uA standing in REPP and REPN 4:1, so each copy and sense mirror
+       carried the replica current and 6 uA. wcmp bench: the replica current reached CM 46.5 ns
+       late at tt against 35.7 ns, and the falling edge was lost at tt and ss.
+     - serious
+     - Eight standing units (96 uA), so 24 uA stands in each copy again.
+     - sense_step at tt, ss and ff: every edge seen, 10.0 / 9.4 ns to CM at tt.
+   * - 31
+     - Change A with Cmp and Rzp as they were: the PMOS drain loop at 80 mA fell from 65.7 to
+       45.3 degrees at tt and 0.5 V (crossover 2.42 to 1.29 MHz), and to 48.6 degrees at ss.
+     - moderate
+     - Cmp 4 pF, Rzp 6 kohm. Twice the amplifier current in the loop was tried and left 41
+       degrees at ss and ff (doc/failures.rst).
+     - replica_pm, extracted core: 61.3 degrees at worst (tt, 80 mA, 0.5 V).
+   * - 32
+     - After change B the window's spread is the comparators' own offset, about 12 mV (0.24 mA)
+       a threshold at 1 sigma, which an operating point does not see. The 1.25 mA window of row
+       28 then read 0.12 mA wide at mean - 3 sigma.
+     - moderate
+     - The window rows read each threshold at its CM edge on a slow ramp. The comparators'
+       input pair, loads and cross pair are four units at four times the current.
+     - window bench, 10 samples at tt: width 0.57 mA at mean - 3 sigma (row window_width).
+   * - 33
+     - Change B's port ITH reaches the drawn floor and nine benches that place rsense.
+     - minor
+     - ITH is a pin of the drawing, and each bench without wcmp loads ITH with the threshold
+       string.
+     - signoff/core.toml (LVS) and every bench of the sign-off run.
+   * - 34
+     - Change A adds about 3% of gate to xp and xn, which lowers the feed-forward weight.
+     - minor
+     - No change. Cf 3% larger moved the residue by under 0.1 point, because Rf sets the
+       weight in that band.
+     - la_ripple at tt: 17.6 / 19.7 / 19.9% at 5 / 10 / 15 MHz against 16.4 / 16.0 / 18.1%. pm
+       margins fell by 0.4 to 1 degree.
+   * - 35
+     - Change A's expectation was stated as +-6.5%, but the row is mean +- 3 sigma, and the
+       earlier run's mean was +1.9%, so about -4.6 to +8.4% was to be expected.
+     - minor
+     - Stated as mean +- 3 sigma. The quarter-area sense mirrors of row 28 add to it.
+     - replica bench, extracted core, 10 samples at tt: -8.3 to +8.6% at 5 mA and 0.5 V.
+
+Repairs found in the same reading of the sensing chain, each small:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covering run
+   * - 36
+     - tests/faults/replica_finger.patch said one of two fingers was left out, but set Mpr to
+       half its width, which the script drew as two fingers off the 5 nm grid.
+     - minor
+     - With four replica fingers the patch leaves exactly one out of the drawing.
+     - faults check of signoff/core.toml: lvs fails (W 39 um in the schematic, 29.25 um drawn).
+   * - 37
+     - The startup bench loaded the bias cell with generic diodes.
+     - minor
+     - It loads each output with its consumer's input devices (benches/bias_loads.spice) and
+       reads the current into rsense beside iref.
+     - startup: iref 11.46 uA and 11.26 uA into rsense at tt. The start-up fault still fails
+       (6.3e-5 uA).
+   * - 38
+     - The nets between the drawn cells (repp, repn, the ib_* lines) carried no wire load.
+     - minor
+     - Estimated capacitors in cells/haytrack.spice until the level above is drawn.
+     - track bench at every corner.
+   * - 39
+     - The pm bench stood 1 mohm sources in for the phases whatever lashare said.
+     - minor
+     - The stages sit on the switch nodes with EN low in every run. A quiet source behind
+       1 mohm stands in for each phase only with lashare 0, because a switching stage has no
+       small-signal operating point. Both are stated in the bench and the datasheet.
+     - pm bench: the margin moved by at most 0.1 degree against the open switch nodes.
+   * - 40
+     - The d_cosim decode delay was typed in from a routed run that CI did not repeat.
+     - minor
+     - The flow bench prints the routed decode delay at the ss, tt and ff libraries, and rows of
+       the project's configuration hold each to the delay that rtl/alloc_model.spice uses.
+     - flow bench: 0.7069 / 0.3288 / 0.2166 ns against 0.72 / 0.34 / 0.22 ns.
+   * - 41
+     - model/characterise.py and model/fitting.py had no tests of their own.
+     - minor
+     - tests/test_characterise.py: known answers, swapped signs and missing inputs for the fits,
+       the corner's unit conversions, the run parsing and the model figures.
+     - make unit.
+   * - 42
+     - cells/wcmp.spice had a resistor with m=2 and no mult; signoff/pending did not list the
+       slow PWM regulator, which the specification says follows later.
+     - minor
+     - The resistor went with wcmp's own threshold source (row 27). The regulator stands on
+       signoff/pending as not built.
+     - reading of the cell and the list.

@@ -53,6 +53,13 @@ Window too wide for the faster loop (track bench, extracted core)
    With the sense delay cut to 6 to 8 ns the 4 mA window gave 8.0 MHz at tt, and a 2 mA window
    8.0 MHz at ss. The window is 1.25 mA (62.5 mV at 12 uA of IB), centred at -1.5 mA as before.
 
+Window could close under mismatch (window bench, tt, 10 samples)
+   With the 1.25 mA window and comparators of 10/0.5 um input devices at 72 uA, the width read
+   0.83 to 1.87 mA over the samples, 0.12 mA at mean - 3 sigma, because each comparator's own
+   offset (about 12 mV, 0.24 mA of amplifier current) moves its threshold alone. The input pair,
+   the diode loads and the cross pair are four units each at four times the tail current, which
+   halves that sigma: the width reads 0.57 mA at mean - 3 sigma, for 390 uA more in wcmp.
+
 Window over the corners (window bench, ss and ff)
    Both thresholds are IB times resistor ratios in amplifier current, and IB runs from 9.6 uA at
    ss to 16.0 uA at ff, so the window's width and position scale by 1.6 between the corners.

@@ -5,8 +5,8 @@ power-management chip, delivered as transistor-level IP on SKY130 g5v0d10v5 devi
 linear amplifier sets VOUT = 2 x VENV (0.5 to 3.6 V from a 0.25 to 1.8 V envelope) and supplies
 the fast current. Two hysteretic switching phases, each a half bridge into an off-chip 10 uH
 inductor, carry the bulk of the load current. The amplifier's net output current is sensed by
-1/100 replicas of its output devices, and a window comparator turns it into the hysteretic
-signal Cm. A SystemVerilog allocator distributes Cm to the phases as C1 and C2. Above half duty
+replicas of four fingers in its output arrays, copied 4:1 so that 1/100 of it reaches the sense
+resistor, and a window comparator turns it into the hysteretic signal Cm. A SystemVerilog allocator distributes Cm to the phases as C1 and C2. Above half duty
 both phases conduct at once, so neither phase's duty cycle stops at 50%.
 
 ```
