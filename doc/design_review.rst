@@ -312,8 +312,9 @@ schematic, unless a row says otherwise.
      - vcq diode at 24 uA with 100/1 um cascodes, so the line no longer swings 0.6 V a cycle;
        sense mirrors at a quarter of their area with the same W/L; eight standing units into REPP
        and out of REPN; Cmp 4 pF and Rzp 6 kohm; window 1.25 mA about -1.5 mA.
-     - sense_step, amplifier current to CM: 10.0 / 9.4 ns at tt (extracted core; 7.2 / 6.7 ns on
-       the schematic). track, fsw_mhz: 10.0, 9.0 and 11.0 MHz at tt, ss and ff.
+     - sense_step, amplifier current to CM: 10.3 / 9.3 ns at tt, 10.7 / 9.0 ns at ss and
+       8.8 / 8.2 ns at ff (extracted core; 7.2 / 6.7 ns at tt on the schematic). track, fsw_mhz:
+       10.0, 9.0 and 11.0 MHz at tt, ss and ff.
    * - 29
      - M1c has little headroom with REPP at 0.5 V: at ff, 85 C and 5 mA it is in triode (Vds
        58 mV against Vdsat 114 mV, gds 1.27 mS a unit against 0.75 uS for M2c, a1 - a2 =
@@ -345,14 +346,17 @@ takes the window's threshold current from the offset array of rsense.
        late at tt against 35.7 ns, and the falling edge was lost at tt and ss.
      - serious
      - Eight standing units (96 uA), so 24 uA stands in each copy again.
-     - sense_step at tt, ss and ff: every edge seen, 10.0 / 9.4 ns to CM at tt.
+     - sense_step at tt, ss and ff: every edge seen, 10.3 / 9.3 ns to CM at tt.
    * - 31
      - Change A with Cmp and Rzp as they were: the PMOS drain loop at 80 mA fell from 65.7 to
        45.3 degrees at tt and 0.5 V (crossover 2.42 to 1.29 MHz), and to 48.6 degrees at ss.
      - moderate
-     - Cmp 4 pF, Rzp 6 kohm. Twice the amplifier current in the loop was tried and left 41
-       degrees at ss and ff (doc/failures.rst).
-     - replica_pm, extracted core: 61.3 degrees at worst (tt, 80 mA, 0.5 V).
+     - Cmp 4 pF. Twice the amplifier current in the loop was tried and left 41 degrees at ss
+       and ff. The crossed corner ss_high (5.5 V, -30 C) then showed no margin in the NMOS loop
+       and 15 to 30 degrees in the PMOS loop, so Rzp is 3 kohm, Cmn 2 pF and Rzn 4 kohm
+       (doc/failures.rst).
+     - replica_pm, extracted core: 58.9 degrees at worst over tt, ss and ff (tt, 80 mA, 0.5 V),
+       76.8 at ss_high and 49.4 at fs_cold (make crossed, doc/sweeps.rst).
    * - 32
      - After change B the window's spread is the comparators' own offset, about 12 mV (0.24 mA)
        a threshold at 1 sigma, which an operating point does not see. The 1.25 mA window of row

@@ -301,6 +301,14 @@ Faster drain-loop amplifiers (replica_pm bench)
    Cmp at 4 pF held 55 degrees at tt and 80 mA, but 41 degrees at ss and ff at 5 mA and 2.05 V.
    The amplifiers keep their current, and Cmp (4 pF) and Rzp (6 kohm) are set for the 4:1 gate.
 
+Drain loops at ss, 5.5 V and -30 C after the 4:1 mirrors (replica_pm bench, crossed corner ss_high)
+   With four M1 and four M3 units the loops' gain above their Miller zeros rose past unity. At
+   ss_high the NMOS loop crossed at 80 to 130 MHz with no margin at 2.05 and 3.6 V, and the PMOS
+   loop kept 15 to 30 degrees at 5 mA (extracted core and schematic alike), while every locked
+   corner held 58 degrees or more. Rzp is 3 kohm, Cmn 2 pF and Rzn 4 kohm, so the gain above
+   each zero stays under unity: ss_high reads 76.8 degrees at worst and fs_cold 49.4 degrees.
+   A larger Cmp (8 pF) held the margin too but cut the PMOS crossover at 5 mA to 2.9 MHz.
+
 Deep n-well tap of the wider isolated band (core DRC)
    The wider M1c band made Magic lose the deep n-well ring's tap about 140 um from the 20 um tap
    strip (781 hvi.5 and 4 nwell.4 errors). The n-tap strip now spans the widest isolated band.

@@ -25,13 +25,16 @@ replica bench with device probes, and benches/crossed.toml the crossed corners.
    * - make mismatch
      - replica bench on the schematic with device probes, ss, 5 mA and 0.5 V, 30 mismatch
        samples
-     - -11.4 to +15.3% (mean +- 3 sigma), against +-5%, on the revision with the crossed-corner
-       mends (38 s on two cores). An earlier revision read -10.3 to +10.7%. The la replicas carry
-       most of the spread (signoff/pending).
+     - -7.45 to +8.80% (mean +- 3 sigma, sigma 2.71%), against +-5%, on the revision with four
+       replica fingers and 4:1 first mirrors; the replica pins alone spread 2.19% (1 sigma).
+       The revision before it read -11.4 to +15.3%, and an earlier one -10.3 to +10.7%
+       (signoff/pending).
    * - make crossed
      - each block's shortest bench at the eight crossed corners of benches/crossed.toml
      - See Crossed corners. Before the mend below, the replica_phase_margin row failed at
-       ss_high and fs_cold, and the amplifier at 200 pF alone had no margin at ss_high.
+       ss_high and fs_cold, and the amplifier at 200 pF alone had no margin at ss_high. On the
+       revision with the 4:1 replica mirrors only replica_pm and replica were run again (see
+       Crossed corners of the sensing chain).
 
 Crossed corners
 ---------------
@@ -243,3 +246,22 @@ residue at ff_rchigh and sf_hot (30 to 33%) was not investigated, and the track 
 ripple figure carries the 40 mV budget line, was not run at these corners. The stage bench's
 first operating point needed ngspice's gmin stepping at the four cold corners. make crossed was
 not run again in full after the mend.
+
+Crossed corners of the sensing chain
+------------------------------------
+
+The revision with four replica fingers, 4:1 first mirrors, ITH and the faster sense path ran
+replica_pm at all eight crossed corners (`signoff sim benches/crossed.toml replica_pm`, core
+extracted, one thread a run). Its first pass, with Rzp at 6 kohm, Cmn at 1 pF and Rzn at
+8 kohm, left the NMOS loop with no margin at ss_high (2.05 and 3.6 V, crossover 77 to 82 MHz)
+and the PMOS loop with 15 to 23 degrees there at 5 mA. The table is the pass after the mend
+(Rzp 3 kohm, Cmn 2 pF, Rzn 4 kohm), with the locked corners beside it. The replica bench ran in
+the first pass at ss_high, ff_low, ss_rclow, ff_rchigh and sf_cold, where replica_error held
+within -2.9 and +2.5%. The compensation does not move that operating point, and the replica
+bench was not run at sf_hot, fs_hot and fs_cold on this revision.
+
+.. csv-table:: replica_pm bench, core extracted, lowest over the six points
+   :header: figure, tt, ss, ff, ss_high, ff_low, ss_rclow, ff_rchigh, sf_cold, fs_cold, sf_hot, fs_hot, limit
+
+   pm_tp_deg, 58.9, 64.3, 67.2, 76.8, 59.5, 59.5, 67.5, 62.9, 49.4, 60.2, 58.6, 45 min (replica_phase_margin)
+   pm_tn_deg, 90.7, 93.5, 88.4, 96.3, 87.1, 88.7, 92.9, 91.4, 90.7, 89.4, 89.8,
