@@ -20,27 +20,27 @@ envelope cycles and prints each part.
    * - amplifier bandwidth
      - 80 mV
      - lag_mv, amplitude of the error at the envelope fundamental
-     - 56.8 mV
-     - 61.4 mV
-     - 44.8 mV
+     - 56.3 mV
+     - 60.5 mV
+     - 43.7 mV
    * - ripple
      - 40 mV
      - ripple_mv, peak of what the envelope harmonics leave
-     - 12.6 mV
-     - 10.9 mV
-     - 10.5 mV
+     - 10.1 mV
+     - 12.4 mV
+     - 9.5 mV
    * - sense gain
      - 25 mV
      - offset_mv, the error's DC part, and div_gain_err_pct of the pm bench times the 3.6 V peak
      - 0.4 mV and 6.8 mV
      - 0.9 mV and 15.8 mV
-     - 0.4 mV and 13.0 mV
+     - 0.5 mV and 13.0 mV
    * - slew shortfall
      - 40 mV
      - harmonics_mv, peak of the second to fifth envelope harmonics of the error
-     - 1.7 mV
-     - 2.8 mV
-     - 2.2 mV
+     - 1.2 mV
+     - 1.6 mV
+     - 1.1 mV
    * - reserve
      - 15 mV
      -
@@ -50,20 +50,24 @@ envelope cycles and prints each part.
    * - total
      - 200 mV
      - error_peak_mv
-     - 63.0 mV
-     - 74.2 mV
-     - 54.1 mV
+     - 62.5 mV
+     - 66.8 mV
+     - 49.2 mV
 
 The lines do not add to the total, because their peaks fall at different times. The lag line
-matches the loop: a crossover of 26.5 to 35.4 MHz at the window current (pm bench) is a
+matches the loop: a crossover of 21.2 to 39.4 MHz (pm bench) is a
 closed-loop delay of about 4 to 6 ns, and 1.55 V x 2 pi x 1 MHz x 5.9 ns is 57 mV. The divider
 term is the worst gain error between 0.1 and 3 MHz, so it is part of the lag line's
 fundamental rather than a separate peak.
 
-The replica sensor does not enter the tracking error directly. Its ratio error moves the window
-of net amplifier current that the hysteretic loop holds, and so the amplifier's mean current
-and the slew line. The replica bench reads -2.6 to +3.8% over the corners at 5 to 80 mA.
+The replica sensor does not enter the tracking error directly. Its ratio error and the
+window's position move the net amplifier current that the hysteretic loop holds, and so the
+amplifier's mean current and the slew line. The replica bench reads -2.9 to +3.9% over the
+corners at 5 to 80 mA, and the window bench places the thresholds within -1.68 to -0.05 mA and
+-2.81 to -1.31 mA of amplifier current (mean +- 3 sigma of 10 samples at tt). The loop delay
+sets the ripple's frequency, not its size: the aggregate switching frequency of 9.0 to 11.0 MHz
+moves the ripple line by under 3 mV against the 6.0 to 7.0 MHz of the slower sense path.
 
-Source of the figures: the track, pm and replica benches of the whole signoff run of the final
-clean-clone run of bash .ci/run, with la, fbdiv, rsense and bias extracted and the other blocks
-on the schematic, at tt, ss and ff.
+Source of the figures: the track, pm, replica and window benches of the whole signoff run of a
+clean-clone run of bash .ci/run on this revision, with la, fbdiv, rsense and bias extracted and
+the other blocks on the schematic, at tt, ss and ff.

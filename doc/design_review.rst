@@ -313,8 +313,9 @@ schematic, unless a row says otherwise.
        sense mirrors at a quarter of their area with the same W/L; eight standing units into REPP
        and out of REPN; Cmp 4 pF and Rzp 6 kohm; window 1.25 mA about -1.5 mA.
      - sense_step, amplifier current to CM: 10.3 / 9.3 ns at tt, 10.7 / 9.0 ns at ss and
-       8.8 / 8.2 ns at ff (extracted core; 7.2 / 6.7 ns at tt on the schematic). track, fsw_mhz:
-       10.0, 9.0 and 11.0 MHz at tt, ss and ff.
+       8.8 / 8.2 ns at ff (extracted core; 7.2 / 6.7 ns at tt on the schematic), held at 12 ns
+       by the rows sense_delay_rise and sense_delay_fall. track, fsw_mhz: 10.0, 9.0 and
+       11.0 MHz at tt, ss and ff.
    * - 29
      - M1c has little headroom with REPP at 0.5 V: at ff, 85 C and 5 mA it is in triode (Vds
        58 mV against Vdsat 114 mV, gds 1.27 mS a unit against 0.75 uS for M2c, a1 - a2 =

@@ -49,6 +49,7 @@ class Row:
     corners: list
     samples: int
     statistic: str
+    own: bool = False
 
     @property
     def bench(self):
@@ -103,18 +104,19 @@ def read_limits(path):
         raise ParameterError(f"{path}: no [[corner]]")
     typical = next((corner["name"] for corner in settings["corner"] if corner.get("process") == "tt"), corners[0])
 
-    rows = []
-    for entry in settings.get("spec", []):
-        if "." not in entry.get("figure", ""):
-            raise ParameterError(f"{path}: row {entry.get('name')!r} has no figure BENCH.NAME")
-        rows.append(Row(
-            name=entry["name"], figure=entry["figure"], about=entry.get("about", ""), unit=entry.get("unit", ""),
-            low=entry.get("min"), high=entry.get("max"), stretch=bool(entry.get("stretch", False)),
-            at=entry.get("at", {}), corners=entry.get("corners", []), samples=int(entry.get("samples", 0)),
-            statistic=entry.get("statistic", "worst")))
-
-    # the configuration that includes the limits sits beside them and names the cells and benches
+    # the configuration that includes the limits sits beside them, names the cells and benches and
+    # may hold rows of its own after the specification's
     configuration = read_toml(path.with_name(f"{config}.toml"))
+    rows = []
+    for entries, own in ((settings.get("spec", []), False), (configuration.get("spec", []), True)):
+        for entry in entries:
+            if "." not in entry.get("figure", ""):
+                raise ParameterError(f"{path}: row {entry.get('name')!r} has no figure BENCH.NAME")
+            rows.append(Row(
+                name=entry["name"], figure=entry["figure"], about=entry.get("about", ""), unit=entry.get("unit", ""),
+                low=entry.get("min"), high=entry.get("max"), stretch=bool(entry.get("stretch", False)),
+                at=entry.get("at", {}), corners=entry.get("corners", []), samples=int(entry.get("samples", 0)),
+                statistic=entry.get("statistic", "worst"), own=own))
     cells = {cell["name"]: cell for cell in configuration.get("cell", [])}
     benches = {bench["name"]: bench for bench in configuration.get("bench", [])}
     return Limits(path, config, corners, typical, rows, cells, benches, path.resolve().parent.parent)
@@ -286,6 +288,8 @@ def limit_text(row):
         text = f"{number(row.high)} max"
     else:
         text = "none"
+    if row.own:
+        text += " (project)"
     return text + " (stretch)" if row.stretch else text
 
 

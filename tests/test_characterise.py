@@ -66,7 +66,7 @@ class Amplifier(unittest.TestCase):
         self.assertAlmostEqual(p["la_ff_g"], FEEDFORWARD["la_ff_g"], delta=0.1e-3)
         self.assertLess(p["la_fit_error"], 1e-3)
 
-        # the lead-lag pairs trade against each other, so their transfers are compared
+        # lead-lag pairs trade against each other, so their transfers are compared
         inside = FREQUENCY <= 30e6
         shape = fitting.source(S, *(p[name] for name in SOURCE))
         expected = fitting.source(S, *SOURCE.values())

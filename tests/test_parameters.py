@@ -91,6 +91,12 @@ deck = "benches/full.sp"
 name = "model"
 command = "make model-bench"
 cell = ["amp", "comp"]
+
+[[spec]]
+name = "width"
+figure = "ac.width_ma"
+min = 0.25
+unit = "mA"
 """
 
 FILES = {
@@ -201,6 +207,15 @@ class Sources(Case):
 
 
 class Inputs(Case):
+    def test_project_row_listed_after_the_specification(self):
+        found = parameters.table(self.limits, parameters.read_values(
+            self.write(GOOD + [("width", "tt", "0.6", "mA", "configured"),
+                               ("width", "ff", "0.4", "mA", "configured")]), self.limits), self.pending)
+        names = [line[0].rsplit("``", 2)[1] for line in found]
+        self.assertEqual(names[-1], "width")
+        self.assertEqual(found[-1][2:7], ["0.4", "0.6", "0.6", "mA", "0.25 min (project)"])
+        self.assertEqual(self.lines(self.write(GOOD))["margin"][6], "50 min")
+
     def test_missing_values_fail(self):
         with self.assertRaises(parameters.ParameterError):
             parameters.read_values(self.root / "none.csv", self.limits)

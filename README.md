@@ -25,57 +25,57 @@ both phases conduct at once, so neither phase's duty cycle stops at 50%.
 ## Results
 
 The figures come from one whole run of `bash .ci/run` on a clean clone of this revision
-(`signoff run` of signoff/core.toml and signoff/haytrack.toml); an earlier clean-clone run of the
-same circuits gave the same values to every printed digit. la, fbdiv, rsense and bias are
-drawn (layout/core.py) and every bench simulates their Magic extraction, capacitance only.
-wcmp, mdcr, pcmp, stage and the allocator's kit buffers are not drawn and are simulated from
-their schematics with estimated wire loads, so signoff labels the full-circuit rows "met on the
-schematic". The model rows come from the real-number model, characterised in the same run from
-block runs on the extracted core at the same corner. doc/datasheet.rst has the conditions, the
-parameter table generated from this run (doc/parameters.rst) and the block figures.
+(`signoff run` of signoff/core.toml, signoff/haytrack.toml and signoff/probes.toml). la, fbdiv,
+rsense and bias are drawn (layout/core.py) and every bench simulates their Magic extraction,
+capacitance only. wcmp, mdcr, pcmp, stage and the allocator's kit buffers are not drawn and are
+simulated from their schematics with estimated wire loads, so signoff labels the rows whose
+benches hold them "met on the schematic"; the source column says "extracted core, other blocks
+schematic" there. The model rows come from the real-number model, characterised in the same run
+from block runs at the same corner. doc/datasheet.rst has the conditions, the parameter table
+generated from this run (doc/parameters.rst) and the block figures.
 
 | row | limit | ss | tt | ff | source | status |
 |---|---|---|---|---|---|---|
-| track_tt, track: peak error, 1 MHz sine | 200 mV max | 74.2 mV | 63.0 mV | 54.1 mV | track, extracted core | met |
-| efficiency, same run | 45% min | 72.4% | 68.8% | 60.3% | track, extracted core | met |
-| quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 8.65 mA | | quiescent, extracted core | met |
-| quiescent_switching | 1 MHz min (tt) | | 6.5 MHz | | quiescent, extracted core | met |
-| overlap: both phases on at 3.2 V | 5% min | 48.7% | 33.8% | 22.2% | overlap, extracted core | met |
-| duty_phase1, duty_phase2 | 50 to 95% | 74.8%, 73.9% | 69.4%, 64.4% | 57.3%, 64.9% | overlap, extracted core | met |
-| phase_margin | 50 deg min | 78.2 deg | 72.7 deg | 65.1 deg | pm, extracted core | met |
-| replica_phase_margin | 45 deg min | 67.6 deg | 60.5 deg | 58.6 deg | replica_pm, extracted core | met |
+| track_tt, track: peak error, 1 MHz sine | 200 mV max | 66.8 mV | 62.5 mV | 49.2 mV | track, extracted core, other blocks schematic | met |
+| efficiency, same run | 45% min | 72.2% | 67.3% | 59.1% | track, extracted core, other blocks schematic | met |
+| switching_frequency, same run | 8 to 12 MHz | 9.0 MHz | 10.0 MHz | 11.0 MHz | track, extracted core, other blocks schematic | met |
+| quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 8.70 mA | | quiescent, extracted core, other blocks schematic | met |
+| quiescent_switching | 1 MHz min (tt) | | 10.5 MHz | | quiescent, extracted core, other blocks schematic | met |
+| overlap: both phases on at 3.2 V | 5% min | 49.6% | 34.8% | 22.8% | overlap, extracted core, other blocks schematic | met |
+| duty_phase1, duty_phase2 | 50 to 95% | 74.8%, 74.9% | 66.4%, 68.4% | 62.1%, 60.7% | overlap, extracted core, other blocks schematic | met |
+| phase_margin | 50 deg min | 77.8 deg | 72.3 deg | 64.6 deg | pm, extracted core, idle stages schematic | met |
+| replica_phase_margin | 45 deg min | 64.3 deg | 58.9 deg | 67.2 deg | replica_pm, extracted core | met |
 | startup: reference after a 10 us ramp | 5 uA min | 10.2 uA | 11.5 uA | 16.3 uA | startup, extracted bias | met |
-| replica_error | +-5% | | -1.32 to +1.19% | | replica, extracted core, -2.57 to +3.78% over all corners | met |
-| replica_mismatch, mean +- 3 sigma at tt | +-5% | | -39.6 to +39.5% | | replica, extracted core (resistor copies) | not met, pending |
-| core_replica_error | +-5% | | -1.32 to +1.19% | | signoff/core.toml, extracted core, -2.57 to +3.78% over all corners | met |
+| replica_error | +-5% | -2.90 to +0.50% | -1.95 to +0.68% | -0.15 to +3.92% | replica, extracted core | met |
+| replica_mismatch, mean +- 3 sigma at tt | +-5% | | -9.5 to +8.6% | | replica, extracted core, 10 samples | not met, pending |
+| core_replica_error | +-5% | -2.90 to +0.50% | -1.95 to +0.68% | -0.15 to +3.92% | signoff/core.toml, extracted core | met |
 | allocator_bench, allocator_reset | 0 | | 0, 0 | | Verilator, Icarus | met |
 | allocator slack, slow and fast, routed; route violations | 0 ns min; 0 | 0.201 ns worst | | | flow | met |
-| model_agreement | 25% max | 14.4% | 0.26% | 8.6% | model bench, model against the track run | met |
-| model_ofdm: RMS error, 3 MHz OFDM-like envelope | 5% max | 1.96% | 1.85% | 1.47% | model bench, model | met |
-| model_linear_share | 30% max | 4.91% | 5.01% | 2.79% | model bench, model | met |
-| model_ofdm_5mhz (stretch) | 7% max | 3.06% | 2.91% | 2.33% | model bench, model | met |
+| model_agreement | 25% max | 3.97% | 0.64% | 1.56% | model bench, model against the track run | met |
+| model_ofdm: RMS error, 3 MHz OFDM-like envelope | 5% max | 1.96% | 1.84% | 1.47% | model bench, model | met |
+| model_linear_share | 30% max | 3.24% | 2.76% | 1.63% | model bench, model | met |
+| model_ofdm_5mhz (stretch) | 7% max | 3.04% | 2.90% | 2.33% | model bench, model | met |
+
+The project's own configuration holds more rows. The window bench reads the thresholds of wcmp
+in amplifier current at the CM edges of a slow ramp: -1.68 to -0.05 mA and -2.81 to -1.31 mA
+(mean +- 3 sigma of 10 samples at tt, rows window_upper and window_lower), 0.57 mA or more wide
+(window_width), and -0.68 / -1.66, -0.80 / -1.94 and -1.23 / -2.78 mA at ss, tt and ff. The
+flow bench's routed decode delay, 0.7069 / 0.3288 / 0.2166 ns at the ss, tt and ff libraries,
+is held to the 0.72 / 0.34 / 0.22 ns that the cosimulation uses (decode_delay rows).
+signoff/probes.toml holds the calibrated replica reading of the replica bench to device probes
+on the schematic within 0.05% in the same samples.
 
 The worst of each corner is given. signoff/pending lists every open row with its reason, its
-attempts and its best figure. The replica_mismatch row of the whole run reads the extracted core
-through resistor copies, which cannot follow a mismatch sample; make mismatch's bench on the
-schematic with device probes reads the spread that the replicas have (doc/sweeps.rst). Five
-planted faults are caught: the bias start-up device left open (startup), KEEP loaded with the
-higher-current phase (allocator_bench), Ccp at a quarter (phase_margin), Ccp and Ccn at four
-times (model_ofdm) and a PMOS replica finger left out of the drawing (LVS of signoff/core.toml).
-doc/budget.rst splits the tracking error among its sources, and doc/design_review.rst keeps the
-review table.
+attempts and its best figure. Five planted faults are caught: the bias start-up device left
+open (startup), KEEP loaded with the higher-current phase (allocator_bench), Ccp at a quarter
+(phase_margin), Ccp and Ccn at four times (model_ofdm) and one of the four PMOS replica fingers
+left out of the drawing (LVS of signoff/core.toml). doc/budget.rst splits the tracking error
+among its sources, and doc/design_review.rst keeps the review table.
 
-The model bench measured 16.1 to 17.8 simulated microseconds per CPU second for the model and
-0.0136 to 0.0148 for the transistor run of the track bench, which is about 1,200 times slower. A
-full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and two envelope
-cycles) takes about 6 minutes of CPU time. bash .ci/run on a clean clone took 28 min 43 s on
-the 8 cores of this machine, within the 30 minutes aimed at, and an earlier clean-clone run of
-the same circuits 31 min 26 s. The build with the core's layout and extraction, the unit tests
-and `signoff run signoff/core.toml` (SIGNOFF PASS) took 2 min 39 s together.
-`signoff run signoff/haytrack.toml` (SIGNOFF OPEN, the open row on signoff/pending) spent
-15.0 minutes on its rows and 11.0 minutes on its four planted faults, which run after the rows.
-Most of the faults' time goes to the 18 pm runs of the Ccp fault and the three model runs of the
-model fault, each pm run solving its operating point four times.
+The model bench measured 14.7 to 16.3 simulated microseconds per CPU second for the model and
+0.0101 to 0.0114 for the transistor run of the track bench, about 1,400 times slower, with all
+8 cores busy. A full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and
+two envelope cycles) takes about 6 minutes of CPU time on a quiet machine. CI_TIME_PARAGRAPH
 
 ## Pins
 
