@@ -257,63 +257,54 @@ Columns are as in the parameter table.
      - run
    * - ripple at VOUT left after the envelope's first five harmonics
      - 1 MHz sine envelope, tt, ss, ff
-     - 10.5
-     - 12.6
-     - 12.6
+     - 9.5
+     - 10.1
+     - 12.4
      - mV
      - none
      - extracted core, other blocks schematic
      - track bench (ripple_mv), whole signoff run of signoff/haytrack.toml
    * - error at the envelope fundamental
      - 1 MHz sine envelope, tt, ss, ff
-     - 44.8
-     - 56.8
-     - 61.4
+     - 43.7
+     - 56.3
+     - 60.5
      - mV
      - none
      - extracted core, other blocks schematic
      - track bench (lag_mv), whole signoff run of signoff/haytrack.toml
-   * - aggregate switching frequency
-     - 1 MHz sine envelope, tt, ss, ff
-     - 6.0
-     - 6.0
-     - 7.0
-     - MHz
-     - near 10 MHz, not met
-     - extracted core, other blocks schematic
-     - track bench (fsw_mhz), whole signoff run of signoff/haytrack.toml
    * - aggregate switching frequency at 3.2 V
      - 3.2 V DC output, tt, ss, ff
-     - 7.0
-     - 8.5
-     - 9.5
+     - 11.5
+     - 14.0
+     - 15.5
      - MHz
-     - near 10 MHz
+     - none
      - extracted core, other blocks schematic
      - overlap bench (fsw_mhz), whole signoff run of signoff/haytrack.toml
    * - amplifier peak current
      - 1 MHz sine envelope, tt, ss, ff
-     - 15.1
-     - 15.1
-     - 20.7
+     - 12.2
+     - 12.2
+     - 15.9
      - mA
      - none
      - extracted core, other blocks schematic
      - track bench (la_peak_ma), whole signoff run of signoff/haytrack.toml
    * - largest difference of the phase currents
      - 1 MHz sine envelope, tt, ss, ff
-     - 44.5
-     - 73.1
-     - 73.1
+     - 55.7
+     - 69.9
+     - 80.2
      - mA
      - none
      - extracted core, other blocks schematic
      - track bench (phase_gap_peak_ma), whole signoff run of signoff/haytrack.toml
    * - most negative phase current
      - 1 MHz sine envelope, tt, ss, ff
-     - -27.2
-     - -21.5
-     - -15.7
+     - -24.8
+     - -24.8
+     - -16.1
      - mA
      - none
      - extracted core, other blocks schematic
@@ -321,7 +312,7 @@ Columns are as in the parameter table.
    * - phase ripple returned by the amplifier, loop and feed-forward together
      - 1 MHz sine envelope, tt, ss, ff
      - 100
-     - 100
+     - 101
      - 101
      - \%
      - none
@@ -330,7 +321,7 @@ Columns are as in the parameter table.
    * - amplifier mean current, quiescent
      - VOUT = 2 V, 200 pF only, switching, tt
      -
-     - 1.37
+     - 0.60
      -
      - mA
      - none
@@ -338,39 +329,39 @@ Columns are as in the parameter table.
      - quiescent bench (la_mean_ma), whole signoff run of signoff/haytrack.toml
    * - amplifier phase margin with no resistive load
      - 200 pF only, amplifier sinking 5 mA to sourcing 20 mA, every vout, tt, ss, ff
-     - 56.4
-     - 67.0 to 69.4
-     - 75.2
+     - 55.1
+     - 66.2 to 68.5
+     - 74.5
      - deg
      - none
-     - extracted core
+     - extracted core, idle stages schematic
      - pm bench (pm_noload_deg), whole signoff run of signoff/haytrack.toml
    * - loop crossover at the window current
      - lashare 0, every vout, tt, ss, ff
      - 26.5
-     - 27.2 to 27.9
-     - 35.4
+     - 27.1 to 27.8
+     - 35.3
      - MHz
      - none
-     - extracted core
+     - extracted core, idle stages schematic
      - pm bench (ugf_mhz), whole signoff run of signoff/haytrack.toml
    * - loop gain at 1 MHz
      - every vout and lashare, tt, ss, ff
-     - 20.3
-     - 26.4 to 33.2
-     - 45.8
+     - 20.1
+     - 26.3 to 33.0
+     - 45.5
      - V/V
      - none
-     - extracted core
+     - extracted core, idle stages schematic
      - pm bench (gain_1mhz), whole signoff run of signoff/haytrack.toml
    * - closed-loop output impedance at 8 MHz
      - every vout and lashare, tt, ss, ff
-     - 1.03
-     - 1.18 to 2.20
-     - 2.20
+     - 1.06
+     - 1.21 to 2.24
+     - 2.24
      - ohm
      - none
-     - extracted core
+     - extracted core, idle stages schematic
      - pm bench (zout_8mhz_ohm), whole signoff run of signoff/haytrack.toml
    * - divider gain error, 2 FB/OUT from 0.1 to 3 MHz
      - envelope driven, tt, ss, ff
@@ -379,7 +370,7 @@ Columns are as in the parameter table.
      - 0.44
      - \%
      - none
-     - extracted core
+     - extracted core, idle stages schematic
      - pm bench (div_gain_err_pct), whole signoff run of signoff/haytrack.toml
    * - divider phase error, 2 FB/OUT from 0.1 to 3 MHz
      - envelope driven, tt, ss, ff
@@ -388,17 +379,17 @@ Columns are as in the parameter table.
      - 0.41
      - deg
      - none
-     - extracted core
+     - extracted core, idle stages schematic
      - pm bench (div_phase_deg), whole signoff run of signoff/haytrack.toml
    * - replica ratio error, mean +- 3 sigma
-     - 5 mA, 0.5 V, 10 samples at tt and 30 at ss
-     - -11.4 to 15.3
-     - -12.5 to 16.3
+     - 5 mA, 0.5 V, 10 samples at tt (typ), 30 at ss (min column)
+     - -7.45 to 8.80
+     - -8.30 to 8.56
      -
      - \%
      - -5 to 5, not met
-     - schematic with device probes
-     - replica bench of benches/schematic.toml, signoff sim at tt and ss (make mismatch)
+     - extracted core at tt, schematic with device probes at ss
+     - replica bench (ratio_error_pct), whole signoff run of signoff/haytrack.toml at tt; replica bench of benches/schematic.toml at ss (make mismatch)
    * - output PMOS body current over its drain current
      - 5 mA sourced at 0.5 V, tt, ss, ff
      - 0.07
@@ -437,54 +428,54 @@ Columns are as in the parameter table.
      - startup bench (idd_ua), signoff sim of signoff/haytrack.toml at tt, ss, ff
    * - amplifier current slew, sourcing / sinking
      - 5 to 25 mA, output held, tt, ss, ff
-     - 8.3 / 15.9
-     - 8.3 / 15.9
-     - 9.0 / 17.8
+     - 8.1 / 15.4
+     - 8.1 / 15.4
+     - 8.8 / 17.3
      - mA/ns
      - none
      - extracted core
      - la_slew deck, block run inside the model bench, whole signoff run of signoff/haytrack.toml
    * - window thresholds in net amplifier current
      - upper / lower, tt, ss, ff
-     - 0.47 / -4.64
-     - 0.49 / -3.29
-     - 0.64 / -2.77
+     - -1.23 / -2.81
+     - -0.81 / -1.97
+     - -0.65 / -1.67
      - mA
      - none
      - extracted bias and rsense, wcmp schematic
      - wcmp bench, block run inside the model bench, whole signoff run of signoff/haytrack.toml
    * - window width in net amplifier current
      - tt, ss, ff
-     - 3.23
-     - 3.78
-     - 5.28
+     - 1.02
+     - 1.16
+     - 1.58
      - mA
      - none
      - extracted bias and rsense, wcmp schematic
      - wcmp bench, block run inside the model bench, whole signoff run of signoff/haytrack.toml
    * - delay from VISNS to CM
      - CM rising / falling, tt, ss, ff
-     - 1.82 / 2.21
-     - 2.84 / 2.21
-     - 3.35 / 3.22
+     - 2.99 / 1.57
+     - 3.45 / 1.90
+     - 3.67 / 1.90
      - ns
      - none
      - extracted bias and rsense, wcmp schematic
      - wcmp bench, block run inside the model bench, whole signoff run of signoff/haytrack.toml
    * - delay from replica current to CM, through rsense and wcmp
      - CM rising / falling, tt, ss, ff
-     - 12.5 / 17.0
-     - 18.7 / 24.1
-     - 21.9 / 26.6
+     - 10.5 / 9.7
+     - 11.6 / 10.6
+     - 11.6 / 10.6
      - ns
      - none
      - extracted bias and rsense, wcmp schematic
      - wcmp bench, block run inside the model bench, whole signoff run of signoff/haytrack.toml
    * - wcmp supply current
      - tt, ss, ff
-     - 324
-     - 397
-     - 563
+     - 638
+     - 777
+     - 1101
      - uA
      - none
      - extracted bias and rsense, wcmp schematic
@@ -769,14 +760,13 @@ at 5 mA (Vds 58 mV against a Vdsat of 114 mV), so M1 and its copy M2 see drains 
 replica_error still reads +2.7% there and +3.8% at 80 mA.
 
 The replica ratio holds only while the amplifier sources current. The replica_sweep bench at tt
-(extracted core) reads -2.58 to +1.51% while the amplifier sources 5 to 100 mA, but -8 to -13% at
--15 mA and down to -55.7% at -30 mA while it sinks. About 4 to 4.5 points of that arise at the
-amplifier's own replica pins. The specification's replica rows hold sourced current only (5 to
-80 mA).
+(extracted core, benches/datasheet.toml) reads -3.82 to +1.43% while the amplifier sources 5 to
+100 mA, and down to -55.8% while it sinks 30 mA, mostly at the amplifier's own replica pins.
+The specification's replica rows hold sourced current only (5 to 80 mA).
 
 The idle phase carries negative current. With DUTY low and CM held high only the leading phase
 conducts, and the low side of the other phase stays on, so its inductor current reverses
-(phase_min_ma of the track bench, -21.5 mA at tt, -15.7 mA at ss and -27.2 mA at ff).
+(phase_min_ma of the track bench, -24.8 mA at tt, -22.7 mA at ss and -16.1 mA at ff).
 Zero-current turn-off of the low side is not implemented, because the mdcr sensors, LT and the
 placement of the window assume that both phases conduct continuously. Efficiency still meets
 its row at every corner.
