@@ -401,9 +401,9 @@ Columns are as in the parameter table.
      - la_body bench of benches/schematic.toml, signoff sim at tt, ss, ff
    * - ripple left at the output by the feed-forward
      - inductor ripple at 5, 10 and 15 MHz, tt, ss, ff
-     - 2.3
-     - 16.0 to 18.1
-     - 26.9
+     - 1.4
+     - 17.6 to 19.8
+     - 28.4
      - \%
      - none
      - extracted core

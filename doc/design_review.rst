@@ -377,8 +377,8 @@ takes the window's threshold current from the offset array of rsense.
      - minor
      - No change. Cf 3% larger moved the residue by under 0.1 point, because Rf sets the
        weight in that band.
-     - la_ripple at tt: 17.6 / 19.7 / 19.9% at 5 / 10 / 15 MHz against 16.4 / 16.0 / 18.1%. pm
-       margins fell by 0.4 to 1 degree.
+     - la_ripple at tt, extracted core: 17.6 / 17.7 / 19.8% at 5 / 10 / 15 MHz against 16.4 /
+       16.0 / 18.1%. pm margins fell by 0.4 to 1 degree.
    * - 35
      - Change A's expectation was stated as +-6.5%, but the row is mean +- 3 sigma, and the
        earlier run's mean was +1.9%, so about -4.6 to +8.4% was to be expected.

@@ -315,7 +315,7 @@ Deep n-well tap of the wider isolated band (core DRC)
 
 Feed-forward weight with four replica fingers (la_ripple bench, extracted core)
    The replica fingers add about 3% of gate to xp and xn, and the ripple left at the output rose
-   by 0.3 to 3.7 points (17.6 / 19.7 / 19.9% at 5 / 10 / 15 MHz at tt). Cf1 and Cf2 3% larger moved
+   by 0.3 to 3.7 points (17.6 / 19.7 / 19.9% at 5 / 10 / 15 MHz at tt, with the earlier rsense). Cf1 and Cf2 3% larger moved
    it by under 0.1 point, because Rf sets the weight in that band; Rf 3% shorter improved 10 and
    15 MHz and worsened 5 MHz. Left as is, with the tracking rows met.
 
