@@ -159,7 +159,7 @@ Drawn core
      - 148,470 um2
      - DRC clean in KLayout and Magic, LVS match in netgen
    * - rsense
-     - 141,570 um2
+     - 325,270 um2
      - DRC clean in KLayout and Magic, LVS match in netgen
    * - fbdiv
      - 20,680 um2
@@ -168,10 +168,11 @@ Drawn core
      - 14,023 um2
      - DRC clean in KLayout and Magic, LVS match in netgen
 
-The areas and checks come from `signoff run signoff/core.toml` in the final clean-clone run. The
-extracted wiring on the loop nets of la read 497 fF on xp, 252 fF on xn and about 480 fF on OUT
-without the MIM plates in the extraction before Rzp was widened to 4 um, which was not read
-again.
+The areas and checks come from `signoff run signoff/core.toml` in the clean-clone run of this
+revision. rsense grew from 141,570 um2 with the four-unit replica sinks and sources, their
+cascodes and the eight standing-current units. The extracted wiring on the loop nets of la read
+497 fF on xp, 252 fF on xn and about 480 fF on OUT without the MIM plates in the extraction
+before Rzp was widened to 4 um, which was not read again.
 
 Operating conditions
 --------------------
