@@ -60,7 +60,9 @@ The project's own configuration holds more rows. The window bench reads the thre
 in amplifier current at the CM edges of a slow ramp: -1.68 to -0.05 mA and -2.81 to -1.31 mA
 (mean +- 3 sigma of 10 samples at tt, rows window_upper and window_lower), 0.57 mA or more wide
 (window_width), and -0.68 / -1.66, -0.80 / -1.94 and -1.23 / -2.78 mA at ss, tt and ff. The
-flow bench's routed decode delay, 0.7069 / 0.3288 / 0.2166 ns at the ss, tt and ff libraries,
+step bench takes the amplifier current to CM in 10.3 / 9.3 ns (rising / falling) at tt, 10.7 / 9.0
+ns at ss and 8.8 / 8.2 ns at ff, held at 12 ns (sense_delay rows). The flow bench's routed
+decode delay, 0.7069 / 0.3288 / 0.2166 ns at the ss, tt and ff libraries,
 is held to the 0.72 / 0.34 / 0.22 ns that the cosimulation uses (decode_delay rows).
 signoff/probes.toml holds the calibrated replica reading of the replica bench to device probes
 on the schematic within 0.05% in the same samples.
@@ -75,7 +77,14 @@ among its sources, and doc/design_review.rst keeps the review table.
 The model bench measured 14.7 to 16.3 simulated microseconds per CPU second for the model and
 0.0101 to 0.0114 for the transistor run of the track bench, about 1,400 times slower, with all
 8 cores busy. A full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and
-two envelope cycles) takes about 6 minutes of CPU time on a quiet machine. CI_TIME_PARAGRAPH
+two envelope cycles) takes about 6 minutes of CPU time on a quiet machine. bash .ci/run on a
+clean clone of this revision took 55 min 39 s on the 8 cores of this machine, and 51 min 49 s on
+an earlier clean clone of the same circuits, against the 30 minutes aimed at (28 min 43 s before
+the sensing chain reached 10 MHz). `signoff run signoff/haytrack.toml` spent 30.1 minutes on its
+rows and 21.3 minutes on its four planted faults, which run after the rows. The full-circuit runs
+now switch at 9 to 11 MHz in place of 6 to 7, so each track, quiescent, overlap and model
+transistor run takes more steps. The model fault reruns three of them, the Ccp fault reruns the
+pm bench at 18 points, and the pm bench carries the two stage cells.
 
 ## Pins
 
