@@ -24,8 +24,9 @@ xl2 rff2 out phase_inductor
 Csw2 rff2 0 2p
 
 * amplifier output current, up through both thresholds and back at 0.5 mA/us
-* The sense path takes 6 to 8 ns from the amplifier current to CM (sense_step), so each edge reads
-* under 0.005 mA beyond its threshold, upward at the upper one and downward at the lower one.
+* The sense path takes 8 to 11 ns from the amplifier current to CM (sense_step, extracted core), so
+* each edge reads about 0.005 mA beyond its threshold, upward at the upper one and downward at the
+* lower one.
 Isrc out 0 pwl(0 -4m 1u -4m 11u 1m 21u -4m)
 
 * next stages: allocator input buffer on CM, pcmp select gates on CMH, and the top-level wires
