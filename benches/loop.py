@@ -64,13 +64,16 @@ def log_interp(frequency, values, target):
 def margin(frequency, loop):
     """Phase margin and unity-gain frequency of a loop gain T, with the reason where there is none.
 
-    The phase is unwrapped from the lowest frequency, which must lie near 0 degrees. The margin is
-    read at every downward unity crossing, because a resonance can lift the gain above unity again
-    past the first one, and the lowest counts. It must lie between 0 and 180 degrees; otherwise the
-    margin is 0 and the reason says why.
+    The phase at the lowest frequency must lie near 0 degrees. The margin is read at every downward
+    unity crossing, because a resonance can lift the gain above unity again past the first one, and
+    the lowest counts. Each is 180 degrees plus the principal phase (-180 to 180) at the crossing,
+    the angle between T and -1, and must lie between 0 and 180 degrees; otherwise the margin is 0
+    and the reason says why. The phase is not unwrapped from the lowest frequency, because a loop
+    whose opened return ratio has a right-half-plane pole pair below the crossover (a sharp
+    resonance across which the phase rises by 180 degrees) would read 360 degrees too much.
     """
     magnitude = np.abs(loop)
-    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase = np.degrees(np.angle(loop))
     low = float(phase[0])
     if abs(low) > LF_PHASE_LIMIT_DEG:
         return 0.0, 0.0, f"the loop starts at {low:.1f} degrees, so it is not a negative-feedback loop"
@@ -85,13 +88,30 @@ def margin(frequency, loop):
         x = gains[0] / (gains[0] - gains[1])
         logs = np.log(frequency[k - 1:k + 1])
         crossing = math.exp(logs[0] + x * (logs[1] - logs[0]))
-        result = 180.0 + phase[k - 1] + x * (phase[k] - phase[k - 1])
+        step = (phase[k] - phase[k - 1] + 180.0) % 360.0 - 180.0
+        principal = 180.0 - (180.0 - (phase[k - 1] + x * step)) % 360.0
+        result = 180.0 + principal
         if worst is None or result < worst[0]:
             worst = (float(result), crossing)
     result, crossing = worst
     if not 0 < result < 180:
         return 0.0, crossing, f"the margin reads {result:.1f} degrees, outside 0 to 180"
     return result, crossing, ""
+
+
+def resonance_gain(frequency, loop):
+    """Highest peak of the loop-gain magnitude past the first downward unity crossing, or None
+    where the magnitude only falls from there. Above 1 the loop crosses unity again, and margin()
+    reads that crossing too."""
+    magnitude = np.abs(loop)
+    downward = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0] + 1
+    if downward.size == 0:
+        return None
+    tail = magnitude[downward[0]:]
+    rising = np.nonzero(np.diff(tail) > 0)[0]
+    if rising.size == 0:
+        return None
+    return float(np.max(tail[rising[0]:]))
 
 
 def divider_flatness(frequency, ratio, band=DIVIDER_BAND_HZ):
@@ -131,6 +151,20 @@ def pm_figures(vectors):
     return figures, [reason for reason in reasons if reason]
 
 
+def pm_sink_figures(vectors):
+    """Amplifier loop into the full load while the amplifier sinks current (ta), with the peak of
+    its gain past the first crossing where there is one."""
+    frequency = vectors["frequency"]
+    loaded = vector(vectors, "ta")
+    figures = {}
+    figures["pm_deg"], crossing, reason = margin(frequency, loaded)
+    figures["ugf_mhz"] = crossing / 1e6
+    peak = resonance_gain(frequency, loaded)
+    if peak is not None:
+        figures["resonance_gain"] = peak
+    return figures, [reason] if reason else []
+
+
 def replica_pm_figures(vectors):
     """The lower margin of the drain loops of the PMOS (tp) and NMOS (tn) replicas."""
     frequency = vectors["frequency"]
@@ -144,7 +178,7 @@ def replica_pm_figures(vectors):
     return figures, reasons
 
 
-BENCHES = {"pm": pm_figures, "replica_pm": replica_pm_figures}
+BENCHES = {"pm": pm_figures, "pm_sink": pm_sink_figures, "replica_pm": replica_pm_figures}
 
 
 def main(argv=None):

@@ -51,6 +51,19 @@ class Margin(unittest.TestCase):
         self.assertAlmostEqual(result, 16.0, delta=1.0)
         self.assertAlmostEqual(crossing / 1e6, 93.9, delta=1.0)
 
+    def test_right_half_plane_pair_below_the_crossover(self):
+        # zero at 16 kHz, right-half-plane pair at 235 kHz (Q 20), pole at 100 MHz: the phase rises
+        # by 180 degrees through the pair; on a dense grid T crosses unity at 40.05 MHz, 68.13 degrees
+        # from -180
+        s = 2j * math.pi * FREQUENCY
+        wr = 2 * math.pi * 235e3
+        loop_gain = (12.5 * (1 + s / (2 * math.pi * 16e3)) * wr**2 / (s**2 - s * wr / 20 + wr**2)
+                     / (1 + s / (2 * math.pi * 1e8)))
+        result, crossing, reason = loop.margin(FREQUENCY, loop_gain)
+        self.assertEqual(reason, "")
+        self.assertAlmostEqual(crossing / 1e6, 40.05, delta=0.5)
+        self.assertAlmostEqual(result, 68.13, delta=0.5)
+
     def test_inverted_loop_gives_no_margin(self):
         result, _, reason = loop.margin(FREQUENCY, -two_pole(1e4, 1e3, 1e7))
         self.assertEqual(result, 0.0)
@@ -120,6 +133,47 @@ class Benches(unittest.TestCase):
         figures, reasons = loop.pm_figures(loop.load(self.path))
         self.assertEqual(figures["pm_deg"], 0.0)
         self.assertEqual(len(reasons), 1)
+
+    def peaked(self, gain, quality):
+        # single pole crossing at gain x 1 kHz, resonance at 100 MHz
+        s = 2j * math.pi * FREQUENCY
+        w0 = 2 * math.pi * 1e8
+        return two_pole(gain, 1e3, 1e12) * w0**2 / (s**2 + s * w0 / quality + w0**2)
+
+    def test_pm_sink_reads_the_second_crossing(self):
+        write(self.path, {"ta": self.peaked(4e4, 2.3)})
+        figures, reasons = loop.pm_sink_figures(loop.load(self.path))
+        self.assertEqual(reasons, [])
+        self.assertAlmostEqual(figures["pm_deg"], 16.0, delta=1.0)
+        self.assertAlmostEqual(figures["ugf_mhz"], 93.9, delta=1.0)
+        # 1.023 near 88 MHz on a dense grid
+        self.assertAlmostEqual(figures["resonance_gain"], 1.023, delta=0.01)
+
+    def test_pm_sink_resonance_below_unity(self):
+        # crossing at 10 MHz with 89 degrees; a Q of 5 on 0.1 at 100 MHz peaks at 0.51 near 98 MHz
+        write(self.path, {"ta": self.peaked(1e4, 5)})
+        figures, reasons = loop.pm_sink_figures(loop.load(self.path))
+        self.assertEqual(reasons, [])
+        self.assertAlmostEqual(figures["resonance_gain"], 0.51, delta=0.02)
+        self.assertAlmostEqual(figures["ugf_mhz"], 10.1, delta=0.5)
+        self.assertAlmostEqual(figures["pm_deg"], 88.8, delta=0.5)
+
+    def test_pm_sink_monotonic_loop_has_no_resonance_figure(self):
+        write(self.path, {"ta": self.peaked(4e4, 1.2)})
+        figures, reasons = loop.pm_sink_figures(loop.load(self.path))
+        self.assertEqual(reasons, [])
+        self.assertNotIn("resonance_gain", figures)
+
+    def test_pm_sink_without_crossing_has_no_resonance_figure(self):
+        write(self.path, {"ta": two_pole(0.5, 1e3, 1e7)})
+        figures, reasons = loop.pm_sink_figures(loop.load(self.path))
+        self.assertEqual(figures["pm_deg"], 0.0)
+        self.assertNotIn("resonance_gain", figures)
+        self.assertEqual(len(reasons), 1)
+
+    def test_pm_sink_missing_vector_fails(self):
+        write(os.path.join(self.folder.name, "pm_sink.dat"), {"tb": two_pole(1e4, 1e3, 1e7)})
+        self.assertEqual(loop.main(["pm_sink", "--dir", self.folder.name]), 2)
 
     def test_replica_pm_takes_the_lower_margin_in_both_orders(self):
         weak, strong = two_pole(1e4, 1e3, 1e7), two_pole(1e4, 1e3, 1e8)
