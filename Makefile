@@ -28,7 +28,7 @@ mismatch:
 # each block's shortest bench at the crossed corners of benches/crossed.toml, one corner a command,
 # because signoff refuses alloc_cosim, which reads only vddl, over corners of several supplies
 CROSSED_CORNERS := ss_high ff_low ss_rclow ff_rchigh sf_cold fs_cold sf_hot fs_hot
-CROSSED_BENCHES := startup pm replica replica_pm wcmp mdcr pcmp stage alloc_cosim la_ripple
+CROSSED_BENCHES := startup pm pm_sink replica replica_pm wcmp mdcr pcmp stage alloc_cosim la_ripple
 
 crossed: build
 	@status=0; for corner in $(CROSSED_CORNERS); do \

@@ -51,13 +51,14 @@ XMnr REPN xn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.6 m=4 mult=4 ad=1.16 a
 * cascoded miller compensation
 * The capacitors return to the cascode sources instead of the output gates, so the output pole
 * sits near (1/50 ohm + gm2 Cc/Cgate)/200 pF and no right-half-plane zero needs a nulling resistor.
-* The small series resistors damp the cascode nodes and were worth 3 degrees at ff. Keep Rzp
-* short, because its zero with Ccp lifts the loop above unity again near 95 MHz while the
-* amplifier sources 20 mA into 200 pF alone. At 0.3 kohm that second crossing had 3.7 degrees at ss.
+* The small series resistors damp the cascode nodes and were worth 3 degrees at ff. Keep both
+* short, because the zero of each with its capacitor lifts the loop above unity again near
+* 100 MHz while the output device on its side carries tens of milliamperes: Rzp while the
+* amplifier sources into 200 pF alone, Rzn while it sinks on the falling slopes of tracking.
 XCcp sr ccp sky130_fd_pr__cap_mim_m3_1 w=53 l=53 $ 5.6 pF
 XRzp ccp OUT VSS sky130_fd_pr__res_high_po w=4 l=0.51 $ about 0.15 kohm
 XCcn fr ccn sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4.0 pF
-XRzn ccn OUT VSS sky130_fd_pr__res_high_po w=2 l=0.51
+XRzn ccn OUT VSS sky130_fd_pr__res_high_po w=8 l=0.51 $ about 75 ohm, the peak stays under 0.75 sinking 40 mA at ss
 
 * ripple feed-forward
 * OUT enters the mirror side of the fold through two copies of a switch-node branch, so the gate

@@ -212,11 +212,13 @@ and 12.98 kohm across it (Q = 20 at 10 MHz). VENV is driven through 50 ohm. The 
 benches ramp both supplies in 1 us, raise EN at 1 us and measure from 3 to 5 us. Offset and gain
 figures are untrimmed.
 
-The pm bench places both power stages on the switch nodes with EN low. With lashare 0, where the
-phases carry the load's DC current, a quiet source at 1.01 VOUT behind 1 mohm stands in for each
-phase, because a switching stage has no small-signal operating point. This is a stated
-exception to the rule that no ideal source stands between the blocks. With lashare 1 the idle
-stages alone hold the switch nodes.
+The pm and pm_sink benches place both power stages on the switch nodes with EN low. Where the
+phases carry current, a quiet source behind 1 mohm stands in for each phase, because a switching
+stage has no small-signal operating point. Its level drives half the load's DC current through
+the inductor's DCR with lashare 0, and half of the load current plus isink in pm_sink, where the
+amplifier sinks isink as on the falling slopes of tracking. This is a stated exception to the
+rule that no ideal source stands between the blocks. With lashare 1 the idle stages alone hold
+the switch nodes.
 
 Parameters
 ----------

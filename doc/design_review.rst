@@ -441,3 +441,9 @@ Repairs found in the same reading of the sensing chain, each small:
      - The resistor went with wcmp's own threshold source (row 27). The regulator stands on
        signoff/pending as not built.
      - reading of the cell and the list.
+   * - 43
+     - Sinking 20 mA at ss, the zero of Rzn with Ccn lifted the loop above unity near 100 MHz
+       (18.3 degrees). The pm bench never sank.
+     - serious
+     - pm_sink bench and row. Rzn at 8/0.51 um.
+     - pm_sink at every corner.

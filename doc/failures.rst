@@ -273,6 +273,17 @@ Second unity crossing at 200 pF alone (pm bench, ss and ss_high)
    reads every downward crossing, and Rzp went from 0.3 to 0.15 kohm, which leaves one crossing
    with 73.3 degrees at ss.
 
+Second unity crossing while sinking (pm_sink bench, ss)
+   While the amplifier sank 16 to 20 mA into the full load, its loop gain rose above unity again
+   near 100 to 110 MHz at the zero of Rzn with Ccn, because the output NMOS's gm grows with its
+   current and Rzn is largest at ss. On the extracted core that crossing had 32.5 degrees at
+   16 mA and 18.3 degrees at 20 mA (VOUT 3.6 V). The pm bench missed it, because its loaded
+   copy leaves the amplifier near its standing current or sourcing. Tracking sinks up to 16 mA at
+   ss and an OFDM-like envelope up to 20.5 mA. On the schematic at ss, Rzn at 4/0.51 um (half the
+   resistance of 2/0.51 um) still crossed again at 40 mA, and at 30 mA with VDDH at 5.5 V. Rzn is
+   now 8/0.51 um (about 75 ohm at tt), whose peak stays at 0.75 with 40 mA sunk at ss and 0.78
+   with 30 mA at 5.5 V (schematic). It cost 1.4 degrees of phase_margin at ff (schematic).
+
 
 Cascode gate capacitor and the unfinished full-circuit runs (quiescent bench, tt)
    A 2 pF MIM from vcq to VDDH, with only 6 uA pulling vcq down, dragged vcq up with the 1 us
@@ -443,6 +454,12 @@ pm bench with the power stages (pm bench, tt)
    in every run. The stages now sit on the switch nodes in every run and the phase sources are cut
    off by their series resistance when lashare is 1. The stages doubled the run time at tt (165 s
    against 80 s), and `.options klu` brought it back to 86 to 90 s with the same figures.
+
+Margin read through a right-half-plane pair (pm_sink bench, ss)
+   While the amplifier sinks, the opened loop has a pole pair in the right half plane near
+   235 kHz, where |T| is in the thousands, across which the phase rises by 180 degrees. benches/loop.py
+   unwrapped the phase from 1 Hz, so the crossing read 360 degrees too much and the margin 0.
+   Each crossing's margin is now read from the principal phase, the angle between T and -1.
 
 Triangle source
    An ngspice pulse source with zero pulse width gave a sawtooth in the mdcr bench. The triangle

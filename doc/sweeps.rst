@@ -265,3 +265,19 @@ bench was not run at sf_hot, fs_hot and fs_cold on this revision.
 
    pm_tp_deg, 58.9, 64.3, 67.2, 76.8, 59.5, 59.5, 67.5, 62.9, 49.4, 60.2, 58.6, 45 min (replica_phase_margin)
    pm_tn_deg, 90.7, 93.5, 88.4, 96.3, 87.1, 88.7, 92.9, 91.4, 90.7, 89.4, 89.8,
+
+Crossed corners of the sinking loop
+-----------------------------------
+
+With Rzn at 8/0.51 um, pm_sink ran at all eight crossed corners (`signoff sim benches/crossed.toml
+pm_sink`, core extracted, one thread a run) and at the locked corners (`signoff sim
+signoff/haytrack.toml pm_sink`). Each value is the lowest margin over its six points (VOUT 0.5,
+2.05 and 3.6 V, 16 and 20 mA sunk), and the peak is the highest loop gain past the first
+crossing where the gain rises again (a dash where it only falls). The rest of make crossed was
+not run on this revision.
+
+.. csv-table:: pm_sink bench, core extracted
+   :header: figure, tt, ss, ff, ss_high, ff_low, ss_rclow, ff_rchigh, sf_cold, fs_cold, sf_hot, fs_hot, limit
+
+   pm_deg, 79.9, 84.8, 71.5, 83.8, 73.0, 75.4, 81.5, 81.1, 82.4, 78.2, 78.6, 50 min (phase_margin_sinking)
+   "resonance_gain, highest", -, 0.67, -, 0.73, -, -, 0.63, 0.67, 0.64, -, -,

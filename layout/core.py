@@ -656,7 +656,7 @@ def la():
         # output stage and replicas
         "Mpo": (9.75, 0.6, 100), "Mno": (4, 0.6, 100), "Mpr": (9.75, 0.6, 4), "Mnr": (4, 0.6, 4),
         # compensation and feed-forward (width, length, m); res_high_po under 0.51 um fails Magic's P+ poly.1a
-        "Ccp": (53, 53), "Rzp": (4, 0.51), "Ccn": (44.7, 44.7), "Rzn": (2, 0.51),
+        "Ccp": (53, 53), "Rzp": (4, 0.51), "Ccn": (44.7, 44.7), "Rzn": (8, 0.51),
         "Cf1": (57.5, 57.5), "Rf1": (1, 440), "Cf2": (57.5, 57.5), "Rf2": (1, 440),
         "Cfo": (57.5, 57.5, 2), "Rfo": (1, 440, 2),
     }
