@@ -1,9 +1,7 @@
-* amplifier loop of the core with its own bias cell, the idle stages on the switch nodes and
-* a loop probe between FB and INN; the load goes on OUT outside
-* iphase is the dc current that the two phases carry into OUT, set by a quiet source behind rphase
-* at each switch node across the inductor's 1 ohm DCR. A switching stage has no small-signal operating
-* point, so that source stands in for it. A large rphase cuts it off, and the idle stages alone
-* hold the switch nodes.
+* amplifier loop with its own bias and the idle stages, probed between FB and INN
+* A quiet source behind rphase at each switch node stands in for a conducting phase, because a
+* switching stage has no small-signal operating point. Across the 1 ohm DCRs the two carry iphase
+* into OUT. A large rphase cuts them off, and the idle stages alone hold the switch nodes.
 .subckt amp_loop ENV OUT VDDH VDDL iphase=0 rphase=1m
 xbias VDDH 0 iref ib ibr ibw ibm1 ibm2 ibp bias $ iref has no consumer in the top level either
 xloads ibw ibm1 ibm2 ibp 0 bias_loads

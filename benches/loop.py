@@ -61,12 +61,17 @@ def log_interp(frequency, values, target):
     return float(np.interp(math.log(target), np.log(frequency), values))
 
 
+def wrap(degrees):
+    """An angle brought into -180 to 180 degrees."""
+    return (degrees + 180.0) % 360.0 - 180.0
+
+
 def margin(frequency, loop):
     """Phase margin and unity-gain frequency of a loop gain T, with the reason where there is none.
 
     The phase at the lowest frequency must lie near 0 degrees. The margin is read at every downward
     unity crossing, because a resonance can lift the gain above unity again past the first one, and
-    the lowest counts. Each is 180 degrees plus the principal phase (-180 to 180) at the crossing,
+    the lowest counts. Each is 180 degrees plus the phase at the crossing taken within -180 to 180,
     the angle between T and -1, and must lie between 0 and 180 degrees; otherwise the margin is 0
     and the reason says why. The phase is not unwrapped from the lowest frequency, because a loop
     whose opened return ratio has a right-half-plane pole pair below the crossover (a sharp
@@ -88,9 +93,7 @@ def margin(frequency, loop):
         x = gains[0] / (gains[0] - gains[1])
         logs = np.log(frequency[k - 1:k + 1])
         crossing = math.exp(logs[0] + x * (logs[1] - logs[0]))
-        step = (phase[k] - phase[k - 1] + 180.0) % 360.0 - 180.0
-        principal = 180.0 - (180.0 - (phase[k - 1] + x * step)) % 360.0
-        result = 180.0 + principal
+        result = 180.0 + wrap(phase[k - 1] + x * wrap(phase[k] - phase[k - 1]))
         if worst is None or result < worst[0]:
             worst = (float(result), crossing)
     result, crossing = worst

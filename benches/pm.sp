@@ -21,8 +21,8 @@ xloada outa 0 pa_load
 Iz 0 outa dc 0 ac {zac}
 
 * copies at 200 pF alone
-* The phases of each copy are offset so that its amplifier sources about the current in the
-* comment through the 1 ohm inductor resistance (a negative one sinks). With lashare 1 the stages
+* The phases of each copy are offset so that its amplifier sources about the current given
+* beside it through the 1 ohm inductor resistance (a negative one sinks). With lashare 1 the stages
 * idle and every copy carries only the divider current.
 xb1 env outb1 VDDH VDDL amp_loop iphase=5m rphase={rsource} $ -5 mA
 Cdec1 outb1 0 200p

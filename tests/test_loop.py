@@ -52,9 +52,9 @@ class Margin(unittest.TestCase):
         self.assertAlmostEqual(crossing / 1e6, 93.9, delta=1.0)
 
     def test_right_half_plane_pair_below_the_crossover(self):
-        # zero at 16 kHz, right-half-plane pair at 235 kHz (Q 20), pole at 100 MHz: the phase rises
-        # by 180 degrees through the pair; on a dense grid T crosses unity at 40.05 MHz, 68.13 degrees
-        # from -180
+        # zero at 16 kHz, right-half-plane pair at 235 kHz (Q 20), pole at 100 MHz: the phase
+        # rises by 180 degrees through the pair, and on a dense grid T crosses unity at 40.05 MHz,
+        # 68.13 degrees from -180
         s = 2j * math.pi * FREQUENCY
         wr = 2 * math.pi * 235e3
         loop_gain = (12.5 * (1 + s / (2 * math.pi * 16e3)) * wr**2 / (s**2 - s * wr / 20 + wr**2)
