@@ -26,15 +26,15 @@ envelope cycles and prints each part.
    * - ripple
      - 40 mV
      - ripple_mv, peak of what the envelope harmonics leave
-     - 10.1 mV
-     - 12.4 mV
-     - 9.5 mV
+     - 8.9 mV
+     - 10.6 mV
+     - 8.1 mV
    * - sense gain
      - 25 mV
      - offset_mv, the error's DC part, and div_gain_err_pct of the pm bench times the 3.6 V peak
      - 0.4 mV and 6.8 mV
      - 0.9 mV and 15.8 mV
-     - 0.5 mV and 13.0 mV
+     - 0.5 mV and 13.1 mV
    * - slew shortfall
      - 40 mV
      - harmonics_mv, peak of the second to fifth envelope harmonics of the error
@@ -50,12 +50,12 @@ envelope cycles and prints each part.
    * - total
      - 200 mV
      - error_peak_mv
-     - 62.5 mV
-     - 66.8 mV
-     - 49.2 mV
+     - 61.8 mV
+     - 66.6 mV
+     - 48.3 mV
 
 The lines do not add to the total, because their peaks fall at different times. The lag line
-matches the loop: a crossover of 21.2 to 39.4 MHz (pm bench) is a
+matches the loop: a crossover of 21.0 to 38.4 MHz (pm bench) is a
 closed-loop delay of about 4 to 6 ns, and 1.55 V x 2 pi x 1 MHz x 5.9 ns is 57 mV. The divider
 term is the worst gain error between 0.1 and 3 MHz, so it is part of the lag line's
 fundamental rather than a separate peak.

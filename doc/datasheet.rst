@@ -260,9 +260,9 @@ Columns are as in the parameter table.
      - run
    * - ripple at VOUT left after the envelope's first five harmonics
      - 1 MHz sine envelope, tt, ss, ff
-     - 9.5
-     - 10.1
-     - 12.4
+     - 8.1
+     - 8.9
+     - 10.6
      - mV
      - none
      - extracted core, other blocks schematic
@@ -280,15 +280,15 @@ Columns are as in the parameter table.
      - 3.2 V DC output, tt, ss, ff
      - 11.5
      - 14.0
-     - 15.5
+     - 16.0
      - MHz
      - none
      - extracted core, other blocks schematic
      - overlap bench (fsw_mhz), whole signoff run of signoff/haytrack.toml
    * - amplifier peak current
      - 1 MHz sine envelope, tt, ss, ff
-     - 12.2
-     - 12.2
+     - 12.3
+     - 12.3
      - 15.9
      - mA
      - none
@@ -296,9 +296,9 @@ Columns are as in the parameter table.
      - track bench (la_peak_ma), whole signoff run of signoff/haytrack.toml
    * - largest difference of the phase currents
      - 1 MHz sine envelope, tt, ss, ff
-     - 55.7
-     - 69.9
-     - 80.2
+     - 55.8
+     - 70.0
+     - 79.9
      - mA
      - none
      - extracted core, other blocks schematic
@@ -324,7 +324,7 @@ Columns are as in the parameter table.
    * - amplifier mean current, quiescent
      - VOUT = 2 V, 200 pF only, switching, tt
      -
-     - 0.60
+     - 0.61
      -
      - mA
      - none
@@ -333,17 +333,17 @@ Columns are as in the parameter table.
    * - amplifier phase margin with no resistive load
      - 200 pF only, amplifier sinking 5 mA to sourcing 20 mA, every vout, tt, ss, ff
      - 55.1
-     - 66.2 to 68.5
-     - 74.5
+     - 64.3 to 66.0
+     - 71.4
      - deg
      - none
      - extracted core, idle stages schematic
      - pm bench (pm_noload_deg), whole signoff run of signoff/haytrack.toml
    * - loop crossover at the window current
      - lashare 0, every vout, tt, ss, ff
-     - 26.5
-     - 27.1 to 27.8
-     - 35.3
+     - 26.0
+     - 26.7 to 27.4
+     - 34.7
      - MHz
      - none
      - extracted core, idle stages schematic
@@ -351,7 +351,7 @@ Columns are as in the parameter table.
    * - loop gain at 1 MHz
      - every vout and lashare, tt, ss, ff
      - 20.1
-     - 26.3 to 33.0
+     - 26.3 to 33.1
      - 45.5
      - V/V
      - none
@@ -360,8 +360,8 @@ Columns are as in the parameter table.
    * - closed-loop output impedance at 8 MHz
      - every vout and lashare, tt, ss, ff
      - 1.06
-     - 1.21 to 2.24
-     - 2.24
+     - 1.21 to 2.25
+     - 2.25
      - ohm
      - none
      - extracted core, idle stages schematic
@@ -378,12 +378,21 @@ Columns are as in the parameter table.
    * - divider phase error, 2 FB/OUT from 0.1 to 3 MHz
      - envelope driven, tt, ss, ff
      - 0.24
-     - 0.31 to 0.33
+     - 0.31 to 0.34
      - 0.41
      - deg
      - none
      - extracted core, idle stages schematic
      - pm bench (div_phase_deg), whole signoff run of signoff/haytrack.toml
+   * - loop gain peak past the crossover while sinking
+     - 16 and 20 mA sunk, every vout, ss (at tt and ff the gain only falls past the crossover)
+     - 0.64
+     -
+     - 0.67
+     - V/V
+     - none
+     - extracted core, idle stages schematic
+     - pm_sink bench (resonance_gain), whole signoff run of signoff/haytrack.toml
    * - replica ratio error, mean +- 3 sigma
      - 5 mA, 0.5 V, 10 samples at tt (typ), 30 at ss (min column)
      - -7.45 to 8.80
@@ -404,9 +413,9 @@ Columns are as in the parameter table.
      - la_body bench of benches/schematic.toml, signoff sim at tt, ss, ff
    * - ripple left at the output by the feed-forward
      - inductor ripple at 5, 10 and 15 MHz, tt, ss, ff
-     - 1.4
-     - 17.6 to 19.8
-     - 28.4
+     - 1.6
+     - 17.7 to 19.7
+     - 28.2
      - \%
      - none
      - extracted core
@@ -431,9 +440,9 @@ Columns are as in the parameter table.
      - startup bench (idd_ua), signoff sim of signoff/haytrack.toml at tt, ss, ff
    * - amplifier current slew, sourcing / sinking
      - 5 to 25 mA, output held, tt, ss, ff
-     - 8.1 / 15.4
-     - 8.1 / 15.4
-     - 8.8 / 17.3
+     - 8.0 / 14.7
+     - 8.0 / 14.7
+     - 8.7 / 17.2
      - mA/ns
      - none
      - extracted core
@@ -769,7 +778,7 @@ The specification's replica rows hold sourced current only (5 to 80 mA).
 
 The idle phase carries negative current. With DUTY low and CM held high only the leading phase
 conducts, and the low side of the other phase stays on, so its inductor current reverses
-(phase_min_ma of the track bench, -24.8 mA at tt, -22.7 mA at ss and -16.1 mA at ff).
+(phase_min_ma of the track bench, -24.8 mA at tt, -22.8 mA at ss and -16.1 mA at ff).
 Zero-current turn-off of the low side is not implemented, because the mdcr sensors, LT and the
 placement of the window assume that both phases conduct continuously. Efficiency still meets
 its row at every corner.

@@ -445,5 +445,5 @@ Repairs found in the same reading of the sensing chain, each small:
      - Sinking 20 mA at ss, the zero of Rzn with Ccn lifted the loop above unity near 100 MHz
        (18.3 degrees). The pm bench never sank.
      - serious
-     - pm_sink bench and row. Rzn at 8/0.51 um.
-     - pm_sink at every corner.
+     - pm_sink bench and row. Rzn 8/0.51 um.
+     - pm_sink: 71.5 degrees worst (ff).

@@ -36,14 +36,14 @@ generated from this run (doc/parameters.rst) and the block figures.
 
 | row | limit | ss | tt | ff | source | status |
 |---|---|---|---|---|---|---|
-| track_tt, track: peak error, 1 MHz sine | 200 mV max | 66.8 mV | 62.5 mV | 49.2 mV | track, extracted core, other blocks schematic | met |
+| track_tt, track: peak error, 1 MHz sine | 200 mV max | 66.6 mV | 61.8 mV | 48.3 mV | track, extracted core, other blocks schematic | met |
 | efficiency, same run | 45% min | 72.2% | 67.3% | 59.1% | track, extracted core, other blocks schematic | met |
 | switching_frequency, same run | 8 to 12 MHz | 9.0 MHz | 10.0 MHz | 11.0 MHz | track, extracted core, other blocks schematic | met |
-| quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 8.70 mA | | quiescent, extracted core, other blocks schematic | met |
+| quiescent: supply current at 2 V, switching | 10 mA max (tt) | | 8.65 mA | | quiescent, extracted core, other blocks schematic | met |
 | quiescent_switching | 1 MHz min (tt) | | 10.5 MHz | | quiescent, extracted core, other blocks schematic | met |
-| overlap: both phases on at 3.2 V | 5% min | 49.6% | 34.8% | 22.8% | overlap, extracted core, other blocks schematic | met |
-| duty_phase1, duty_phase2 | 50 to 95% | 74.8%, 74.9% | 66.4%, 68.4% | 62.1%, 60.7% | overlap, extracted core, other blocks schematic | met |
-| phase_margin | 50 deg min | 77.8 deg | 72.3 deg | 64.6 deg | pm, extracted core, idle stages schematic | met |
+| overlap: both phases on at 3.2 V | 5% min | 49.8% | 34.9% | 22.9% | overlap, extracted core, other blocks schematic | met |
+| duty_phase1, duty_phase2 | 50 to 95% | 74.8%, 75.0% | 66.5%, 68.4% | 62.2%, 60.7% | overlap, extracted core, other blocks schematic | met |
+| phase_margin | 50 deg min | 75.2 deg | 70.4 deg | 63.2 deg | pm, extracted core, idle stages schematic | met |
 | replica_phase_margin | 45 deg min | 64.3 deg | 58.9 deg | 67.2 deg | replica_pm, extracted core | met |
 | startup: reference after a 10 us ramp | 5 uA min | 10.2 uA | 11.5 uA | 16.3 uA | startup, extracted bias | met |
 | replica_error | +-5% | -2.90 to +0.50% | -1.95 to +0.68% | -0.15 to +3.92% | replica, extracted core | met |
@@ -51,17 +51,21 @@ generated from this run (doc/parameters.rst) and the block figures.
 | core_replica_error | +-5% | -2.90 to +0.50% | -1.95 to +0.68% | -0.15 to +3.92% | signoff/core.toml, extracted core | met |
 | allocator_bench, allocator_reset | 0 | | 0, 0 | | Verilator, Icarus | met |
 | allocator slack, slow and fast, routed; route violations | 0 ns min; 0 | 0.201 ns worst | | | flow | met |
-| model_agreement | 25% max | 3.97% | 0.64% | 1.56% | model bench, model against the track run | met |
+| model_agreement | 25% max | 4.23% | 0.24% | 0.14% | model bench, model against the track run | met |
 | model_ofdm: RMS error, 3 MHz OFDM-like envelope | 5% max | 1.96% | 1.84% | 1.47% | model bench, model | met |
-| model_linear_share | 30% max | 3.24% | 2.76% | 1.63% | model bench, model | met |
-| model_ofdm_5mhz (stretch) | 7% max | 3.04% | 2.90% | 2.33% | model bench, model | met |
+| model_linear_share | 30% max | 3.23% | 2.70% | 1.70% | model bench, model | met |
+| model_ofdm_5mhz (stretch) | 7% max | 3.05% | 2.89% | 2.33% | model bench, model | met |
 
 The project's own configuration holds more rows. The window bench reads the thresholds of wcmp
 in amplifier current at the CM edges of a slow ramp: -1.68 to -0.05 mA and -2.81 to -1.31 mA
 (mean +- 3 sigma of 10 samples at tt, rows window_upper and window_lower), 0.57 mA or more wide
 (window_width), and -0.68 / -1.66, -0.80 / -1.94 and -1.23 / -2.78 mA at ss, tt and ff. The
-step bench takes the amplifier current to CM in 10.3 / 9.3 ns (rising / falling) at tt, 10.7 / 9.0
-ns at ss and 8.8 / 8.2 ns at ff, held at 12 ns (sense_delay rows). The flow bench's routed
+step bench takes the amplifier current to CM in 10.3 / 9.6 ns (rising / falling) at tt, 10.6 / 9.0
+ns at ss and 8.7 / 8.3 ns at ff, held at 12 ns (sense_delay rows). The pm_sink bench holds the
+amplifier loop into the full load to 50 degrees while the phases carry the load current and 16 or
+20 mA more, which the amplifier sinks as on the falling slopes of tracking (phase_margin_sinking):
+84.8, 79.9 and 71.5 degrees at worst at ss, tt and ff, with the loop gain past the crossover
+peaking at 0.67 at ss. The flow bench's routed
 decode delay, 0.7069 / 0.3288 / 0.2166 ns at the ss, tt and ff libraries,
 is held to the 0.72 / 0.34 / 0.22 ns that the cosimulation uses (decode_delay rows).
 signoff/probes.toml holds the calibrated replica reading of the replica bench to device probes
@@ -74,17 +78,16 @@ open (startup), KEEP loaded with the higher-current phase (allocator_bench), Ccp
 left out of the drawing (LVS of signoff/core.toml). doc/budget.rst splits the tracking error
 among its sources, and doc/design_review.rst keeps the review table.
 
-The model bench measured 14.7 to 16.3 simulated microseconds per CPU second for the model and
-0.0101 to 0.0114 for the transistor run of the track bench, about 1,400 times slower, with all
+The model bench measured 21.7 to 29.8 simulated microseconds per CPU second for the model and
+0.0096 to 0.0105 for the transistor run of the track bench, 2,000 to 3,100 times slower, with all
 8 cores busy. A full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and
-two envelope cycles) takes about 6 minutes of CPU time on a quiet machine. bash .ci/run on a
-clean clone of this revision took 55 min 39 s on the 8 cores of this machine, and 51 min 49 s on
-an earlier clean clone of the same circuits, against the 30 minutes aimed at (28 min 43 s before
-the sensing chain reached 10 MHz). `signoff run signoff/haytrack.toml` spent 30.1 minutes on its
-rows and 21.3 minutes on its four planted faults, which run after the rows. The full-circuit runs
-now switch at 9 to 11 MHz in place of 6 to 7, so each track, quiescent, overlap and model
-transistor run takes more steps. The model fault reruns three of them, the Ccp fault reruns the
-pm bench at 18 points, and the pm bench carries the two stage cells.
+two envelope cycles) takes about 6 to 8 minutes of CPU time. bash .ci/run on a clean clone of this
+revision took 48 min 46 s on the 8 cores of this machine, against the 30 minutes aimed at.
+`signoff run signoff/haytrack.toml` spent 26.1 minutes on its rows and 18.7 minutes on its four
+planted faults, which run after the rows. The full-circuit runs switch at 9 to 11 MHz, so each
+track, quiescent, overlap and model transistor run takes many steps. The model fault reruns three
+of them, the Ccp fault reruns the pm bench at 18 points, and the pm bench carries the two stage
+cells.
 
 ## Pins
 
