@@ -278,8 +278,8 @@ Second unity crossing while sinking (pm_sink bench, ss)
    near 100 to 110 MHz at the zero of Rzn with Ccn, because the output NMOS's gm grows with its
    current and Rzn is largest at ss. On the extracted core that crossing had 32.5 degrees at
    16 mA and 18.3 degrees at 20 mA (VOUT 3.6 V). The pm bench missed it, because its loaded
-   copy leaves the amplifier near its standing current or sourcing. Tracking sinks up to 16 mA at
-   ss and an OFDM-like envelope up to 20.5 mA. On the schematic at ss, Rzn at 4/0.51 um (half the
+   copy leaves the amplifier near its standing current or sourcing, while the track bench at ss
+   sinks up to 15.8 mA on each falling slope. On the schematic at ss, Rzn at 4/0.51 um (half the
    resistance of 2/0.51 um) still crossed again at 40 mA, and at 30 mA with VDDH at 5.5 V. Rzn is
    now 8/0.51 um (about 75 ohm at tt), whose peak stays at 0.75 with 40 mA sunk at ss and 0.78
    with 30 mA at 5.5 V (schematic). It cost 1.4 degrees of phase_margin at ff (schematic).
