@@ -66,6 +66,11 @@ def wrap(degrees):
     return (degrees + 180.0) % 360.0 - 180.0
 
 
+def downward_crossings(magnitude):
+    """Indices of the first point below unity after each point at or above it."""
+    return np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0] + 1
+
+
 def margin(frequency, loop):
     """Phase margin and unity-gain frequency of a loop gain T, with the reason where there is none.
 
@@ -84,7 +89,7 @@ def margin(frequency, loop):
         return 0.0, 0.0, f"the loop starts at {low:.1f} degrees, so it is not a negative-feedback loop"
     if magnitude[0] <= 1:
         return 0.0, 0.0, "the loop gain is below unity at the lowest frequency"
-    downward = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0] + 1
+    downward = downward_crossings(magnitude)
     if downward.size == 0:
         return 0.0, 0.0, "the loop gain never falls below unity"
     worst = None
@@ -107,7 +112,7 @@ def resonance_gain(frequency, loop):
     where the magnitude only falls from there. Above 1 the loop crosses unity again, and margin()
     reads that crossing too."""
     magnitude = np.abs(loop)
-    downward = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0] + 1
+    downward = downward_crossings(magnitude)
     if downward.size == 0:
         return None
     tail = magnitude[downward[0]:]
