@@ -82,8 +82,9 @@ The model bench measured 21.7 to 29.8 simulated microseconds per CPU second for 
 0.0096 to 0.0105 for the transistor run of the track bench, 2,000 to 3,100 times slower, with all
 8 cores busy. A full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and
 two envelope cycles) takes about 6 to 8 minutes of CPU time. bash .ci/run on a clean clone of this
-revision took 48 min 46 s on the 8 cores of this machine, against the 30 minutes aimed at.
-`signoff run signoff/haytrack.toml` spent 26.1 minutes on its rows and 18.7 minutes on its four
+revision took 47 min 14 s on the 8 cores of this machine (48 min 46 s in an earlier clean-clone
+run of the same circuits), against the 30 minutes aimed at. `signoff run signoff/haytrack.toml`
+spent 23.8 minutes on its rows and 19.7 minutes on its four
 planted faults, which run after the rows. The full-circuit runs switch at 9 to 11 MHz, so each
 track, quiescent, overlap and model transistor run takes many steps. The model fault reruns three
 of them, the Ccp fault reruns the pm bench at 18 points, and the pm bench carries the two stage
