@@ -78,9 +78,10 @@ open (startup), KEEP loaded with the higher-current phase (allocator_bench), Ccp
 left out of the drawing (LVS of signoff/core.toml). doc/budget.rst splits the tracking error
 among its sources, and doc/design_review.rst keeps the review table.
 
-The model bench measured 21.7 to 29.8 simulated microseconds per CPU second for the model and
-0.0096 to 0.0105 for the transistor run of the track bench, 2,000 to 3,100 times slower, with all
-8 cores busy. A full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and
+The model bench measured 16.1 to 17.9 simulated microseconds per CPU second for the model and
+0.0113 to 0.0131 for the transistor run of the track bench, 1,200 to 1,500 times slower, with all
+8 cores busy. The figures move with the load on the machine (21.7 to 29.8 and 0.0096 to 0.0105 in
+the earlier run). A full-circuit run (5 us: a 1 us supply ramp, EN at 1 us, 2 us of settling and
 two envelope cycles) takes about 6 to 8 minutes of CPU time. bash .ci/run on a clean clone of this
 revision took 47 min 14 s on the 8 cores of this machine (48 min 46 s in an earlier clean-clone
 run of the same circuits), against the 30 minutes aimed at. `signoff run signoff/haytrack.toml`
